@@ -1,0 +1,49 @@
+meisink two-tone intermodulation at 2.14 GHz
+.include ../ip/meisink.spice
+.param vdd=1.8
+.param pin=-30
+.param vtone={sqrt(8*50*1e-3*10**(pin/10))}
+.option reltol=1e-5
+
+VDD vdd 0 {vdd}
+VPD pd_drive 0 0
+RPD pd_drive pd 100
+
+* tones 5 MHz either side of 2.14 GHz, each at pin dBm available
+VTONE1 src 0 dc 0 sin(0 {vtone} 2.135e9)
+VTONE2 src2 src dc 0 sin(0 {vtone} 2.145e9)
+RSRC src2 rfin 50
+RLOAD rfout 0 50
+CMIXER rfout 0 150f
+
+* sinker bias off: its diode tied to vdd through 1 ohm
+RSINKEROFF vdd xdut.ibp 1e12
+
+XDUT rfin rfout pd vdd 0 meisink
+
+.control
+op
+let core_ma = @l.xdut.xld.l1[i]*1e3
+let sinker_ua = @m.xdut.xcore.xsinker.xmp.msky130_fd_pr__pfet_01v8[id]*1e6
+print core_ma sinker_ua
+
+* 20 ns with the tones on, then exactly 200 ns at 8 ps
+save v(rfout)
+tran 8p 220n 20n 8p
+linearize v(rfout)
+write twotone_lo.raw v(rfout)
+
+alter @VTONE1[sin] = [ 0 0.0355656 2.135e9 ]
+alter @VTONE2[sin] = [ 0 0.0355656 2.145e9 ]
+tran 8p 220n 20n 8p
+linearize v(rfout)
+write twotone_hi.raw v(rfout)
+
+alter @VTONE1[sin] = [ 0 0.02 2.135e9 ]
+alter @VTONE2[sin] = [ 0 0.02 2.145e9 ]
+alter RSINKEROFF 1
+tran 8p 220n 20n 8p
+linearize v(rfout)
+write twotone_nosinker.raw v(rfout)
+.endc
+.end

@@ -1,0 +1,30 @@
+* inductively degenerated cascode
+.subckt lna_cascode G S X D PD VDD VSS
+
+* junction areas: ad = as = int((nf+1)/2) * w/nf * 0.29, pd = ps = 2 * int((nf+1)/2) * (w/nf + 0.29)
+
+* input device, 40 x 3 um: overdrive for linearity at 7 mA
+XM1 X G S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131.6 ps=131.6
+
+* cascode, same fingers
+XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131.6 ps=131.6
+
+* gate-source extension, sets the input Q and the match
+XCEX G S sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* drain de-Q, about 170 ohm across Ld
+XRDEQ VDD D VSS sky130_fd_pr__res_high_po w=5.73 l=1.7
+
+* cascode gate: on to VDD, off to VSS
+XMCGP CG PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCGN CG PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rf ground for the cascode gate up to 10 GHz
+XCDEC CG VSS sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+
+* estimated wire loads
+CW_G G VSS 10f
+CW_S S VSS 10f
+CW_X X VSS 10f
+CW_D D VSS 15f
+.ends lna_cascode

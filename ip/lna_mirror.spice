@@ -1,0 +1,15 @@
+* replica bias for M1
+.subckt lna_mirror G IBN PD VSS
+
+* one 3 um finger of M1, so the ratio is 1:40
+XMR IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* isolation, about 4 kohm; larger slows the wake-up
+XR1 IBN G VSS sky130_fd_pr__res_high_po w=1 l=11
+
+* power-down pull-down, on the replica side to keep G clean
+XMPD IBN PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire load
+CW_IBN IBN VSS 5f
+.ends lna_mirror
