@@ -1,0 +1,153 @@
+"""Tone amplitudes, gain and IIP3 from uniformly sampled transient records."""
+
+from collections import namedtuple
+
+import numpy as np
+
+from .errors import MeasurementError
+
+GRID = 5e6
+STEP_TOLERANCE = 1e-6
+PERIOD_TOLERANCE = 1e-3
+IM3_SLOPE = (3.0, 0.3)
+FUNDAMENTAL_SLOPE = (1.0, 0.1)
+
+TwoTone = namedtuple("TwoTone", "pin fundamental_dbm im3_dbm iip3_dbm amplitudes")
+TwoTone.__doc__ = """Levels of one two-tone record.
+
+fundamental_dbm is the weaker fundamental, im3_dbm the stronger IM3
+product, and iip3_dbm the IIP3 they give. amplitudes holds the complex
+amplitudes at f1, f2, 2f1-f2 and 2f2-f1.
+"""
+
+
+def _period_error(span, frequencies):
+    cycles = span * np.asarray(frequencies, dtype=float)
+    return np.abs(cycles - np.round(cycles)), np.round(cycles)
+
+
+def coherent_samples(time, frequencies, grid=GRID):
+    """Number of leading samples that hold whole periods of every frequency.
+
+    The step must be uniform. The record may either end on the first
+    sample of the next period (as ngspice's linearize writes it), in which
+    case that last sample is dropped, or one step before it.
+    """
+    time = np.asarray(time, dtype=float)
+    count = time.size
+    if count < 4:
+        raise MeasurementError(f"record has {count} time points")
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (count - 1)
+    if not step > 0 or np.any(steps <= 0):
+        raise MeasurementError("time does not increase")
+    if np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        worst = np.max(np.abs(steps - step)) / step
+        raise MeasurementError(
+            f"time step is not uniform (off by {worst:.2g} of the step, limit {STEP_TOLERANCE:g}); "
+            "the deck must linearize the record before writing it"
+        )
+
+    frequencies = [float(frequency) for frequency in frequencies] + [float(grid)]
+    choices = []
+    for used, span in ((count - 1, time[-1] - time[0]), (count, count * step)):
+        error, cycles = _period_error(span, frequencies)
+        if np.all(error <= PERIOD_TOLERANCE) and np.all(cycles >= 1):
+            choices.append((error.max(), used))
+    if not choices:
+        cycles = (time[-1] - time[0]) * np.asarray(frequencies)
+        listing = ", ".join(f"{c:.4f} of {f:g} Hz" for c, f in zip(cycles, frequencies))
+        raise MeasurementError(
+            f"record of {time[-1] - time[0]:g} s is not a whole number of periods ({listing})"
+        )
+    return min(choices)[1]
+
+
+def tone_amplitudes(time, signal, frequencies, grid=GRID):
+    """Complex peak amplitudes of the signal at the given frequencies.
+
+    The FFT is taken with no window over whole periods, so every tone
+    must fall exactly on a bin.
+    """
+    signal = np.asarray(signal)
+    if np.iscomplexobj(signal):
+        raise MeasurementError("transient signal is complex")
+    time = np.asarray(time, dtype=float)
+    if signal.shape != time.shape:
+        raise MeasurementError("signal and time differ in length")
+
+    for frequency in frequencies:
+        if not frequency > 0:
+            raise MeasurementError(f"tone frequency must be positive, not {frequency:g} Hz")
+    used = coherent_samples(time, frequencies, grid)
+    span = used * (time[-1] - time[0]) / (time.size - 1)
+    spectrum = np.fft.rfft(signal[:used].astype(float))
+
+    amplitudes = []
+    for frequency in frequencies:
+        bin_index = int(round(frequency * span))
+        if 2 * bin_index >= used:
+            raise MeasurementError(
+                f"{frequency:g} Hz is not below half the sample rate {used / span / 2:g} Hz"
+            )
+        amplitudes.append(2 * spectrum[bin_index] / used)
+    return np.array(amplitudes)
+
+
+def power_dbm(amplitude, load):
+    """Power (dBm) of a sine of peak amplitude (V) into a resistive load."""
+    if not load > 0:
+        raise MeasurementError(f"load must be positive, not {load:g} ohm")
+    power = np.abs(np.asarray(amplitude)) ** 2 / (2 * load)
+    if np.any(power == 0):
+        raise MeasurementError("a tone has zero amplitude")
+    return 10 * np.log10(power / 1e-3)
+
+
+def iip3_dbm(pin, fundamentals_dbm, im3_dbm):
+    """IIP3 (dBm) from the weaker fundamental and the stronger IM3 product."""
+    fundamental = float(np.min(fundamentals_dbm))
+    im3 = float(np.max(im3_dbm))
+    return pin + (fundamental - im3) / 2
+
+
+def two_tone(time, signal, f1, f2, pin, load, grid=GRID):
+    """Levels and IIP3 of one two-tone record, PIN being each tone's level."""
+    if f1 == f2:
+        raise MeasurementError("f1 and f2 are equal")
+    frequencies = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    amplitudes = tone_amplitudes(time, signal, frequencies, grid)
+    levels = power_dbm(amplitudes, load)
+    fundamental = float(levels[:2].min())
+    im3 = float(levels[2:].max())
+    return TwoTone(pin, fundamental, im3, iip3_dbm(pin, levels[:2], levels[2:]), amplitudes)
+
+
+def check_slopes(first, second):
+    """IM3 slope (dB/dB) between two TwoTone records, checked with the fundamental's.
+
+    Fails unless the IM3 slope is 3 +/- 0.3 and the fundamental slope
+    1 +/- 0.1, which shows that both records are in the cubic region.
+    """
+    step = second.pin - first.pin
+    if step == 0:
+        raise MeasurementError("both records have the same input power")
+    im3_slope = (second.im3_dbm - first.im3_dbm) / step
+    fundamental_slope = (second.fundamental_dbm - first.fundamental_dbm) / step
+
+    for name, slope, (nominal, margin) in (
+        ("IM3", im3_slope, IM3_SLOPE),
+        ("fundamental", fundamental_slope, FUNDAMENTAL_SLOPE),
+    ):
+        if abs(slope - nominal) > margin:
+            raise MeasurementError(
+                f"{name} slope is {slope:.3f} dB/dB between {first.pin:g} and "
+                f"{second.pin:g} dBm, outside {nominal:g} +/- {margin:g}"
+            )
+    return im3_slope, fundamental_slope
+
+
+def tone_gain_db(time, signal, frequency, pin, load, grid=GRID):
+    """Transducer gain (dB): output power at the tone less the available input power."""
+    amplitude = tone_amplitudes(time, signal, [frequency], grid)[0]
+    return float(power_dbm(amplitude, load)) - pin

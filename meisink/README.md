@@ -1,0 +1,72 @@
+# meisink measurement package
+
+The testbenches of the LNA are plain ngspice decks. After each run the post script of the bench calls `python3 -m meisink COMMAND ...`, which reads the files that the deck wrote and prints one figure a line as `name = value` (for example `s21_min_db = 12.34`). The sign-off tool reads these lines. The package uses only numpy, scikit-rf and the standard library.
+
+## Commands
+
+| command | input | figures |
+| --- | --- | --- |
+| `sp FILE.s2p [--band LOW HIGH]` | Touchstone file from `wrs2p` (`# Hz S RI R 50`), band 1.9 to 2.4 GHz by default | `s21_min_db`, `s21_window_db`, `s11_max_db` |
+| `stab FILE.s2p [--band LOW HIGH]` | the same, band 0.1 to 10 GHz by default | `k_min`, `delta_max` |
+| `noise FILE.raw [--band LOW HIGH] [--rs OHM]` | raw file of the `noise1` plot, source 50 ohm by default | `nf_max_db` |
+| `twotone --f1 F1 --f2 F2 --load R --vector NAME --name FIGURE FILE PIN [FILE2 PIN2]` | one or two linearized transient records | `FIGURE`, and `FIGURE_im3_slope` with two records |
+| `tone --f F --pin PIN --load R --vector NAME FILE` | one linearized transient record | `gain_db` |
+| `wake FILE --pd NAME --core NAME --buffer NAME --sinker NAME [--threshold V] [--tail S]` | transient record of the power-down bench | `settle_us`, `core_ma`, `buffer_ma`, `sinker_ua` |
+
+File arguments are taken relative to `--dir`. Without it they are relative to `$SIGNOFF_DIR`, and without that to the current folder. A command that cannot compute every figure prints none of them. It writes the reason to stderr and exits with status 1 (status 2 for a usage error). Values are printed with six significant digits.
+
+## Figures
+
+The band figures use every point of the file from the low to the high edge, edges included. The file must reach both edges and must have at least 3 points in the band.
+
+| figure | definition |
+| --- | --- |
+| `s21_min_db` | lowest 20 log10 \|S21\| in band |
+| `s21_window_db` | highest less lowest \|S21\| in band, in dB |
+| `s11_max_db` | highest 20 log10 \|S11\| in band |
+| `k_min` | lowest Rollett K = (1 - \|S11\|² - \|S22\|² + \|Δ\|²) / (2 \|S12 S21\|) in band |
+| `delta_max` | highest \|Δ\| = \|S11 S22 - S12 S21\| in band |
+| `nf_max_db` | highest 10 log10(1 + inoise² / (4 k T0 Rs)) in band, T0 = 290 K |
+| IIP3 (`--name`) | PIN + (P_fund - P_im3) / 2, from the weaker fundamental and the stronger IM3 product, in dBm |
+| `FIGURE_im3_slope` | IM3 level change per dB of input between the two records |
+| `gain_db` | output power at F into the load less the available input power PIN |
+| `settle_us` | time from the second PD falling edge until the core current last lies outside ±1 % of its final value |
+| `core_ma`, `buffer_ma`, `sinker_ua` | final currents, as magnitudes |
+
+K is computed wherever S12 S21 is not exactly zero, however small S12 is. A point with S12 S21 equal to zero fails the command.
+
+The noise figure assumes that `inoise_spectrum` is referred to the source voltage and that the deck makes both the source resistor and the load noiseless (`noisy=0`), so the source noise is added here.
+
+## Transient records
+
+The `tone` and `twotone` records must come from `linearize`, because the FFT is taken with no window. The time step must be uniform within 1e-6 of the step. The record must hold a whole number of periods of every tone and of the 5 MHz grid, within 1e-3 of a period. A record that ends on the first sample of the next period, as `linearize` writes it, has that sample dropped. Output power is |A|² / (2 R) for a peak amplitude A. PIN is the available power of each tone, in dBm.
+
+With two records, `twotone` requires an IM3 slope of 3 ± 0.3 dB/dB and a fundamental slope of 1 ± 0.1 dB/dB, and it reports the IIP3 of the record with the lower PIN.
+
+## Wake-up checks
+
+PD must start high and cross the threshold (half of its highest value by default) falling, rising and falling again, at t1, t2 and t3. It must not rise again afterwards. Every mean is taken by trapezoidal integration over time, because the time points of a transient run are uneven.
+
+| value | window |
+| --- | --- |
+| first PD-low current | `--tail` (0.5 µs) before t2 |
+| final current | the last `--tail` of the record |
+| recovered buffer and sinker current | 50 ns centred 1 µs after t3 |
+
+The command fails when the final core current differs from the first PD-low one by more than 1 %, when the recovered buffer or sinker current differs from its first PD-low value by more than 5 %, or when the record ends less than `--tail` after t3 + 1 µs. Currents are compared as magnitudes, so the sign convention of ngspice does not matter.
+
+## Library
+
+| module | contents |
+| --- | --- |
+| `meisink.rawfile` | `read_raw(path)` returns the first plot of a binary or ascii, real or complex raw file as a `RawPlot` (`name`, `flags`, `vectors`, with case-insensitive lookup). `write_raw` writes the same format. |
+| `meisink.sparams` | `read_s2p`, `band_figures`, `rollett_k`, `delta`, `stability_figures` |
+| `meisink.noise` | `noise_figure_db`, `nf_max_db` |
+| `meisink.tones` | `coherent_samples`, `tone_amplitudes`, `power_dbm`, `iip3_dbm`, `two_tone`, `check_slopes`, `tone_gain_db` |
+| `meisink.wake` | `wake_edges`, `time_mean`, `settling_time`, `wake_figures` |
+
+Every failure raises `meisink.MeasurementError`. Problems with a raw file raise its subclass `RawFileError`: a missing or empty file, a garbled or incomplete header, no variables, fewer data than `No. Points` declares, an unparsable number, or a NaN or infinite value.
+
+## Tests
+
+`python3 -m pytest -q tests` runs the tests from the repository root. The decks in `tests/cases/` whose names begin with `meas_` belong to these tests. They are run on one thread in a temporary folder, and a test that needs ngspice fails when ngspice is missing.
