@@ -12,8 +12,8 @@ XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131
 * gate-source extension, sets the input Q and the match
 XCEX G S sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-* drain de-Q, about 170 ohm across Ld
-XRDEQ VDD D VSS sky130_fd_pr__res_high_po w=5.73 l=1.7
+* drain de-Q, about 150 ohm across Ld
+XRDEQ VDD D VSS sky130_fd_pr__res_high_po w=5.73 l=1.3
 
 * cascode gate: on to VDD, off to VSS
 XMCGP CG PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
