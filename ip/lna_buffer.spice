@@ -4,8 +4,10 @@
 .subckt lna_buffer IN OUT IBB PD VDD VSS
 
 * gate network
-xrgate1 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ 65 ohm in parallel, keeps re(zin) positive up to 10 GHz
+xrgate1 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ four in parallel, about 33 ohm: stability with the drain tank, less noise than 65 ohm
 xrgate2 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrgate3 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrgate4 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
 
 * The 10 pF output capacitor makes the follower's load capacitive below about 1 GHz, where the
 * input resistance turns negative. A series resistor large enough to cancel it would cut the gain

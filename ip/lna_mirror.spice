@@ -1,8 +1,8 @@
 * replica bias for M1
 .subckt lna_mirror G IBN PD VSS
 
-* one 3 um finger of M1, so the ratio is 1:40
-XMR IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* one 4 um finger of M1, so the ratio is 1:40
+XMR IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * isolation, about 4 kohm; larger slows the wake-up
 XR1 IBN G VSS sky130_fd_pr__res_high_po w=1 l=11

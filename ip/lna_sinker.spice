@@ -10,8 +10,8 @@ XMD IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=50 nf=10 ad=7.25 as=7.25 pd
 * coupling from G, 3 pF, large against the sinker's gate
 XCC G CN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* gate series, about 30 ohm: a larger one costs more swing and noise than its lag gains in phase
-XRPH CN PG VSS sky130_fd_pr__res_high_po w=20 l=0.5
+* gate series, about 15 ohm: a larger one costs more swing and noise than its lag gains in phase
+XRPH CN PG VSS sky130_fd_pr__res_high_po w=40 l=0.5
 
 * gate bias, about 6 kohm: Rb (Cc + Cgp) near 20 ns
 XRB IBP CN VSS sky130_fd_pr__res_high_po w=1 l=17.5

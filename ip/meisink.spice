@@ -14,7 +14,7 @@ XCIN RFIN LGIN sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * lumped inductors, off the drawn core
 XLG LGIN G ind_q10 l=6.2n
-XLS S VSS ind_q10 l=1n
+XLS S VSS ind_q10 l=0.85n
 XLD VDD D ind_q10 l=8n
 
 XCORE G S D IBN IBP PD PDB VDD VSS lna_core
