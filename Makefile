@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp
 CORNER ?= tt
+BENCHES := sp noise stab power pd wake startup tone twotone
 
-.PHONY: all build test signoff check pending sim clean
+.PHONY: all build test signoff check pending sim typical clean
 
 all: build
 
@@ -21,7 +22,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: build test signoff pending
+check:
+	@for step in build test pending signoff; do \
+	  start=$$(date +%s); \
+	  echo "== make $$step"; \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \
+	done
+
+typical: build
+	for bench in $(BENCHES); do signoff sim signoff/meisink.toml $$bench --corner tt || exit 1; done
 
 sim:
 	signoff sim signoff/meisink.toml $(BENCH) --corner $(CORNER)

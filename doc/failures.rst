@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from single
-runs at the typical corner unless a corner is named.
+Each entry gives what failed, its cause and the fix. Figures come from runs of
+the project's benches during the first design pass, at the typical corner
+unless a corner is named. Runs before the bias block was in place used fixed
+bias currents.
 
 Source resistor temperature
 ---------------------------
@@ -23,8 +25,9 @@ Drain load left unresonated
 The first core used a 6 nH drain inductor, whose 80 ohm reactance at 2.14 GHz
 shunted the drain and left the drain capacitance (about 0.3 pF with the
 buffer) unresonated. S21 was 6.5 dB. The drain inductor and the de-Q resistor
-were then set together with the real buffer in place: 8 nH and about 150 ohm
-give S21 of 12.8 to 13.2 dB with a 0.4 dB window.
+were then set together with the real buffer in place. The final 8 nH and about
+110 ohm give S21 of 13.0 to 14.6 dB over the corners with a window of 0.6 dB
+or less.
 
 Sinker gate resistor too large
 ------------------------------
@@ -34,11 +37,12 @@ With Rph near 160 ohm and the sinker at 570 uA, the sinker's IM3 current at
 sinker did not move the IIP3. Rph and the sinker's 0.38 pF gate form a pole
 near 2.6 GHz that cut the sinker's gate swing to about half of the gate
 voltage, and the swing enters the IM3 current cubed. The sinker was also biased
-past the peak of its third-order term. Rph is now about 30 ohm and the sinker
-diode takes 20 uA (about 290 uA in the sinker). The sinker's IM3 current is
+past the peak of its third-order term. With Rph at about 30 ohm and the sinker
+diode at 20 uA (about 290 uA in the sinker), the sinker's IM3 current became
 about half of the input device's, and the IM3 at the drain node fell from -69.5
 to -76 dBc at -30 dBm a tone. A larger Rph, tried at about 100 ohm to align
-the phases, lost more in swing than it gained.
+the phases, lost more in swing than it gained. Rph was later cut to about
+15 ohm for noise (see below).
 
 Match centre too high with the final buffer
 -------------------------------------------
@@ -47,3 +51,19 @@ The lvt follower of the output buffer raised S21 to 15.2 dB and, through the
 drain node, moved the input match up in frequency: S11 reached -6.95 dB at
 1.9 GHz. Lg was raised from 5 to 6.2 nH and the drain load retuned (see above),
 which gives S11 of -10 dB or lower across the band.
+
+Noise figure over 5 dB at ss_hot
+--------------------------------
+
+The first whole sign-off run gave a noise figure of 5.50 dB at 2.4 GHz at
+ss_hot, against 4.17 dB at tt. M1 made 45% of the output noise, and the
+noise rose steeply with frequency, as M1's drain noise referred to the input
+grows with the square of frequency over its effective fT. The buffer's 65 ohm
+gate resistor and Rph added about a quarter. M1 was widened from 40 x 3 um to
+40 x 4 um and its current raised from about 7 to 9 mA (IBN mirror 29:3 instead
+of 22:3), Cex cut from about 0.6 to 0.53 pF with Ls from 1 to 0.85 nH, Rph cut
+to about 15 ohm and the buffer's gate resistor halved to about 33 ohm. The
+noise figure is now 4.42 dB at ss_hot and 3.39 dB at tt, S11 stays at -8.0 dB
+or lower, and the supply power at tt rose from 23.1 to 26.4 mW. A smaller Cex
+(about 0.3 pF) gave 4.1 dB at ss_hot but narrowed the match until S11 reached
+-4.9 dB at ff_hot.
