@@ -9,7 +9,8 @@ VDD vdd 0 {vdd}
 VPD pd_drive 0 0
 RPD pd_drive pd 100
 
-* tones 5 MHz either side of 2.14 GHz, each at pin dBm available
+* tones 5 MHz either side of 2.14 GHz, each at pin dBm available;
+* the levels, -30 and -25 dBm, are given again to the post command
 VTONE1 src 0 dc 0 sin(0 {vtone} 2.135e9)
 VTONE2 src2 src dc 0 sin(0 {vtone} 2.145e9)
 RSRC src2 rfin 50
@@ -33,14 +34,14 @@ tran 8p 220n 20n 8p
 linearize v(rfout)
 write twotone_lo.raw v(rfout)
 
-alter @VTONE1[sin] = [ 0 0.0355656 2.135e9 ]
-alter @VTONE2[sin] = [ 0 0.0355656 2.145e9 ]
+alterparam pin = -25
+reset
 tran 8p 220n 20n 8p
 linearize v(rfout)
 write twotone_hi.raw v(rfout)
 
-alter @VTONE1[sin] = [ 0 0.02 2.135e9 ]
-alter @VTONE2[sin] = [ 0 0.02 2.145e9 ]
+alterparam pin = -30
+reset
 alter RSINKEROFF 1
 tran 8p 220n 20n 8p
 linearize v(rfout)
