@@ -11,7 +11,8 @@ xrgate4 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
 
 * The 10 pF output capacitor makes the follower's load capacitive below about 1 GHz, where the
 * input resistance turns negative. A series resistor large enough to cancel it would cut the gain
-* to about a third, so this bleed to VDD cancels it instead. It carries 1 uA while IN sits 20 mV low.
+* to about a third, so this bleed to VDD cancels it instead. It carries only the drain inductor's
+* DC drop over 20 kohm, a few uA.
 xrbleed gate VDD VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm
 
 * follower

@@ -120,7 +120,7 @@ def two_tone(time, signal, f1, f2, pin, load, grid=GRID):
     levels = power_dbm(amplitudes, load)
     fundamental = float(levels[:2].min())
     im3 = float(levels[2:].max())
-    return TwoTone(pin, fundamental, im3, iip3_dbm(pin, levels[:2], levels[2:]), amplitudes)
+    return TwoTone(pin, fundamental, im3, iip3_dbm(pin, fundamental, im3), amplitudes)
 
 
 def check_slopes(first, second):
