@@ -1,18 +1,28 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp
 CORNER ?= tt
 BENCHES := sp noise stab power pd wake startup tone twotone
 
+# every target runs with the project's own Python, so the benches' post
+# scripts find scikit-rf on a fresh machine as well as in CI
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 .PHONY: all build test signoff check pending sim typical clean
 
 all: build
 
-build:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: $(VENV)/installed
 	$(PYTHON) -m compileall -q meisink
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -33,7 +43,7 @@ check:
 typical: build
 	for bench in $(BENCHES); do signoff sim signoff/meisink.toml $$bench --corner tt || exit 1; done
 
-sim:
+sim: $(VENV)/installed
 	signoff sim signoff/meisink.toml $(BENCH) --corner $(CORNER)
 
 clean:

@@ -14,12 +14,14 @@ CMIXER rfout 0 150f
 XDUT rfin rfout pd vdd 0 meisink
 
 .control
-save i(VDD) v(vdd) l.xdut.xld.l1#branch @m.xdut.xcore.xsinker.xmp.msky130_fd_pr__pfet_01v8[id]
+* the sinker's current is what Ls carries beyond Ld, read outside the drawn core
+save i(VDD) v(vdd) l.xdut.xld.l1#branch l.xdut.xls.l1#branch
 tran 2n 4u uic
 let power = -i(VDD)*v(vdd)
 meas tran supply_w avg power from=3.5u to=4u
 meas tran core_a avg l.xdut.xld.l1#branch from=3.5u to=4u
-meas tran sinker_a avg @m.xdut.xcore.xsinker.xmp.msky130_fd_pr__pfet_01v8[id] from=3.5u to=4u
+meas tran source_a avg l.xdut.xls.l1#branch from=3.5u to=4u
+let sinker_a = source_a - core_a
 let supply_mw = supply_w*1e3
 let core_ma = core_a*1e3
 let sinker_ua = sinker_a*1e6

@@ -25,7 +25,7 @@ XDUT rfin rfout pd vdd 0 meisink
 .control
 op
 let core_ma = @l.xdut.xld.l1[i]*1e3
-let sinker_ua = @m.xdut.xcore.xsinker.xmp.msky130_fd_pr__pfet_01v8[id]*1e6
+let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
 print core_ma sinker_ua
 
 * 20 ns with the tones on, then exactly 200 ns at 8 ps

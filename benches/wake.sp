@@ -14,8 +14,10 @@ CMIXER rfout 0 150f
 XDUT rfin rfout pd vdd 0 meisink
 
 .control
-save v(pd) l.xdut.xld.l1#branch @m.xdut.xcore.xsinker.xmp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(pd) l.xdut.xld.l1#branch l.xdut.xls.l1#branch @m.xdut.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 1n 8u 0 2n uic
-write wake.raw v(pd) l.xdut.xld.l1#branch @m.xdut.xcore.xsinker.xmp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]
+* the sinker's current is what Ls carries beyond Ld, read outside the drawn core
+let sinker = l.xdut.xls.l1#branch - l.xdut.xld.l1#branch
+write wake.raw v(pd) l.xdut.xld.l1#branch sinker @m.xdut.xbuffer.xfollower.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end

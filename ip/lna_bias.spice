@@ -8,7 +8,7 @@
 * multiplier low enough for the reference to settle in a few tens of ns
 xmref ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ five 5 uA fingers
 xmdegen pgate ngate degen VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 $ four times xmref
-xrref degen VSS VSS sky130_fd_pr__res_high_po w=2 l=12.2 $ about 2.2 kohm, wide for matching
+xrref degen VSS VSS sky130_fd_pr__res_high_po w=2.85 l=18.01 $ about 2.2 kohm, wide for matching
 xmpref1 ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=2.5 nf=2 ad=2.537 as=2.537 pd=18.08 ps=18.08 $ length trades matching against wake
 xmpref2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=2.5 nf=2 ad=2.537 as=2.537 pd=18.08 ps=18.08 $ same as xmpref1
 

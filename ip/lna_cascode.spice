@@ -1,10 +1,10 @@
 * inductively degenerated cascode
-.subckt lna_cascode G S X D PD VDD VSS
+.subckt lna_cascode G GM1 S X D PD VDD VSS
 
 * junction areas: ad = as = int((nf+1)/2) * w/nf * 0.29, pd = ps = 2 * int((nf+1)/2) * (w/nf + 0.29)
 
 * input device, 40 x 4 um at about 9 mA: gm for noise, overdrive for linearity
-XM1 X G S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=23.2 pd=171.6 ps=171.6
+XM1 X GM1 S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=23.2 pd=171.6 ps=171.6
 
 * cascode, 40 x 3 um: less capacitance on X
 XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131.6 ps=131.6
@@ -13,7 +13,10 @@ XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131
 XCEX G S sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * drain de-Q, about 110 ohm across Ld: holds S21 near 14 dB for the buffer
-XRDEQ VDD D VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+* Rdeq returns through Cdq, not to VDD, so Ld carries all of the cascode's dc current
+* and the benches can read the sinker's current as I(Ls) - I(Ld) outside the core.
+XRDEQ D DQ VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+XCDQ DQ VSS sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
 * cascode gate: on to VDD, off to VSS
 XMCGP CG PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58

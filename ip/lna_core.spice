@@ -1,7 +1,7 @@
 * drawn core: cascode, sinker and replica mirror
 
-.subckt lna_core G S D IBN IBP PD PDB VDD VSS
-XCASCODE G S X D PD VDD VSS lna_cascode
-XSINKER G X IBP PDB VDD VSS lna_sinker
+.subckt lna_core G GM1 S D IBN IBP PG PGM PD PDB VDD VSS
+XCASCODE G GM1 S X D PD VDD VSS lna_cascode
+XSINKER G X IBP PG PGM PDB VDD VSS lna_sinker
 XMIRROR G IBN PD VSS lna_mirror
 .ends lna_core

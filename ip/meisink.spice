@@ -1,7 +1,6 @@
 * meisink: 1.9 to 2.4 GHz cascode lna with a folded pmos imd sinker
-.include lna_cascode.spice
-.include lna_sinker.spice
-.include lna_mirror.spice
+* lna_core's cascode, sinker and mirror come with the cell's own files (or its
+* extraction), so they are not included here: a second copy would be ignored
 .include lna_core.spice
 .include lna_bias.spice
 .include lna_buffer.spice
@@ -17,7 +16,15 @@ XLG LGIN G ind_q10 l=6.2n
 XLS S VSS ind_q10 l=0.85n
 XLD VDD D ind_q10 l=8n
 
-XCORE G S D IBN IBP PD PDB VDD VSS lna_core
+XCORE G GM1 S D IBN IBP PG PGM PD PDB VDD VSS lna_core
+
+* estimated gate resistance of the drawn fingers, which neither the kit's models nor a
+* capacitance-only extraction carry: poly 48 ohm/sq distributed over fingers contacted at
+* both ends, w/(12 l nf), plus one 152 ohm licon at each finger end in parallel
+* m1, 40 x 4 um: 2.7 + 1.9 ohm
+RGATE_M1 G GM1 4.6
+* mp, 80 x 5 um: 1.7 + 1.0 ohm
+RGATE_MP PG PGM 2.7
 XBIAS PD PDB IBN IBP IBB VDD VSS lna_bias
 XBUFFER D RFOUT IBB PD VDD VSS lna_buffer
 
