@@ -29,22 +29,22 @@ let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
 print core_ma sinker_ua
 
 * 20 ns with the tones on, then exactly 200 ns at 8 ps
-save v(rfout)
+save v(rfout) v(xdut.d)
 tran 8p 220n 20n 8p
-linearize v(rfout)
-write twotone_lo.raw v(rfout)
+linearize v(rfout) v(xdut.d)
+write twotone_lo.raw v(rfout) v(xdut.d)
 
 alterparam pin = -25
 reset
 tran 8p 220n 20n 8p
-linearize v(rfout)
-write twotone_hi.raw v(rfout)
+linearize v(rfout) v(xdut.d)
+write twotone_hi.raw v(rfout) v(xdut.d)
 
 alterparam pin = -30
 reset
 alter RSINKEROFF 1
 tran 8p 220n 20n 8p
-linearize v(rfout)
-write twotone_nosinker.raw v(rfout)
+linearize v(rfout) v(xdut.d)
+write twotone_nosinker.raw v(rfout) v(xdut.d)
 .endc
 .end

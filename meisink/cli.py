@@ -83,11 +83,36 @@ def run_twotone(args):
         with _about(name):
             results.append(tones.two_tone(time, signal, args.f1, args.f2, pin, args.load))
 
-    if len(results) == 1:
-        return {args.name: results[0].iip3_dbm}
-    lower, upper = sorted(results, key=lambda result: result.pin)
-    im3_slope, _ = tones.check_slopes(lower, upper)
-    return {args.name: lower.iip3_dbm, f"{args.name}_im3_slope": im3_slope}
+    lower = min(results, key=lambda result: result.pin)
+    figures = {args.name: lower.iip3_dbm}
+    if len(results) == 2:
+        upper = max(results, key=lambda result: result.pin)
+        im3_slope, _ = tones.check_slopes(lower, upper)
+        figures[f"{args.name}_im3_slope"] = im3_slope
+
+    if args.off is not None:
+        off = _off_record(args)
+        if off.pin != lower.pin:
+            raise MeasurementError(
+                f"the --off record is at {off.pin:g} dBm and the lower record at {lower.pin:g} dBm; "
+                "the sinker's gain is taken at one input level"
+            )
+        figures[args.off_name] = off.iip3_dbm
+        figures[args.gain_name] = lower.iip3_dbm - off.iip3_dbm
+    return figures
+
+
+def _off_record(args):
+    if args.off_name is None or args.gain_name is None:
+        raise MeasurementError("--off needs --off-name and --gain-name")
+    name, level = args.off
+    try:
+        pin = float(level)
+    except ValueError:
+        raise MeasurementError(f"input power {level!r} of {name} is not a number") from None
+    time, signal = _record(args, name)
+    with _about(name):
+        return tones.two_tone(time, signal, args.f1, args.f2, pin, args.load)
 
 
 def run_tone(args):
@@ -142,6 +167,12 @@ def _parser():
     twotone.add_argument("--load", type=float, required=True, help="load resistance in ohm")
     twotone.add_argument("--vector", required=True, help="output voltage vector, for example v(rfout)")
     twotone.add_argument("--name", required=True, help="name of the printed figure")
+    twotone.add_argument(
+        "--off", nargs=2, default=None, metavar=("FILE", "PIN"),
+        help="record with the sinker's bias off, at the lower record's level",
+    )
+    twotone.add_argument("--off-name", default=None, help="name of the IIP3 of the --off record")
+    twotone.add_argument("--gain-name", default=None, help="name of the IIP3 less that of the --off record")
     twotone.add_argument(
         "records", nargs="+", metavar="FILE PIN",
         help="raw file and available power of each tone in dBm, once or twice",

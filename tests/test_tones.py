@@ -95,6 +95,66 @@ def test_twotone_single_record(tmp_path, cli):
     assert figures["iip3_dbm"] == pytest.approx(IIP3, abs=0.1)
 
 
+# sinker's gain against an off record
+
+@pytest.mark.parametrize("order", ["on better", "off better"])
+def test_off_record_gain(tmp_path, cli, order):
+    # a3 four times larger lowers the IIP3 by 10 log10(4) = 6.02 dB
+    weak, strong = A3, 4 * A3
+    on, off = (weak, strong) if order == "on better" else (strong, weak)
+    cubic_record(tmp_path / "on_low.raw", -30, a3=on)
+    cubic_record(tmp_path / "on_high.raw", -25, a3=on)
+    cubic_record(tmp_path / "off.raw", -30, a3=off)
+    code, figures, error = cli(
+        "twotone", "--dir", tmp_path, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--vector", "v(rfout)", "--name", "iip3_dbm",
+        "--off", "off.raw", "-30", "--off-name", "iip3_off_dbm", "--gain-name", "gain_db",
+        "on_high.raw", "-25", "on_low.raw", "-30",
+    )
+    assert code == 0, error
+    sign = 1 if order == "on better" else -1
+    assert figures["gain_db"] == pytest.approx(sign * 10 * math.log10(4), abs=0.1)
+    assert figures["iip3_dbm"] - figures["iip3_off_dbm"] == pytest.approx(figures["gain_db"], abs=1e-4)
+    assert figures["iip3_dbm"] == pytest.approx(closed_form_iip3(A1, on), abs=0.1)
+
+
+def test_off_record_at_another_level_rejected(tmp_path, cli):
+    cubic_record(tmp_path / "on.raw", -30)
+    cubic_record(tmp_path / "off.raw", -25)
+    code, figures, error = cli(
+        "twotone", "--dir", tmp_path, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--vector", "v(rfout)", "--name", "iip3_dbm",
+        "--off", "off.raw", "-25", "--off-name", "iip3_off_dbm", "--gain-name", "gain_db", "on.raw", "-30",
+    )
+    assert code == 1 and figures == {}
+    assert "one input level" in error
+
+
+@pytest.mark.parametrize("content", [None, b"", b"Title: cut\nNo. Variables: 2\n"])
+def test_off_record_missing_or_truncated(tmp_path, cli, content):
+    cubic_record(tmp_path / "on.raw", -30)
+    if content is not None:
+        (tmp_path / "off.raw").write_bytes(content)
+    code, figures, error = cli(
+        "twotone", "--dir", tmp_path, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--vector", "v(rfout)", "--name", "iip3_dbm",
+        "--off", "off.raw", "-30", "--off-name", "iip3_off_dbm", "--gain-name", "gain_db", "on.raw", "-30",
+    )
+    assert code == 1 and figures == {}
+    assert "off.raw" in error
+
+
+def test_off_record_needs_names(tmp_path, cli):
+    cubic_record(tmp_path / "on.raw", -30)
+    cubic_record(tmp_path / "off.raw", -30)
+    code, figures, error = cli(
+        "twotone", "--dir", tmp_path, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--vector", "v(rfout)", "--name", "iip3_dbm", "--off", "off.raw", "-30", "on.raw", "-30",
+    )
+    assert code == 1 and figures == {}
+    assert "--off-name" in error
+
+
 @pytest.mark.parametrize(
     "a1_scale, a3_scale, message",
     [(1.0, 2.0, "IM3 slope is 3.6"), (1.2, 1.2, "fundamental slope is 1.1")],

@@ -9,7 +9,7 @@ The testbenches of the LNA are plain ngspice decks. After each run the post scri
 | `sp FILE.s2p [--band LOW HIGH]` | Touchstone file from `wrs2p` (`# Hz S RI R 50`), band 1.9 to 2.4 GHz by default | `s21_min_db`, `s21_window_db`, `s11_max_db` |
 | `stab FILE.s2p [--band LOW HIGH]` | the same, band 0.1 to 10 GHz by default | `k_min`, `delta_max` |
 | `noise FILE.raw [--band LOW HIGH] [--rs OHM]` | raw file of the `noise1` plot, source 50 ohm by default | `nf_max_db` |
-| `twotone --f1 F1 --f2 F2 --load R --vector NAME --name FIGURE FILE PIN [FILE2 PIN2]` | one or two linearized transient records | `FIGURE`, and `FIGURE_im3_slope` with two records |
+| `twotone --f1 F1 --f2 F2 --load R --vector NAME --name FIGURE [--off FILE PIN --off-name OFF --gain-name GAIN] FILE PIN [FILE2 PIN2]` | one or two linearized transient records, and one with the sinker's bias off | `FIGURE`, `FIGURE_im3_slope` with two records, and with `--off` the IIP3 `OFF` of that record and `GAIN`, the lower record's IIP3 less `OFF` |
 | `tone --f F --pin PIN --load R --vector NAME FILE` | one linearized transient record | `gain_db` |
 | `wake FILE --pd NAME --core NAME --buffer NAME --sinker NAME [--threshold V] [--tail S]` | transient record of the power-down bench | `settle_us`, `core_ma`, `buffer_ma`, `sinker_ua` |
 
