@@ -9,7 +9,7 @@ BENCHES := sp noise stab power pd wake startup tone twotone
 # scripts find scikit-rf on a fresh machine as well as in CI
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build test signoff check pending sim typical clean
+.PHONY: all build test signoff check pending sim typical crossings clean
 
 all: build
 
@@ -45,6 +45,10 @@ typical: build
 
 sim: $(VENV)/installed
 	signoff sim signoff/meisink.toml $(BENCH) --corner $(CORNER)
+
+# outside CI: every bench once at the crossings of the ranges, about 10 min on 6 cores
+crossings: build
+	$(PYTHON) doc/crossings.py
 
 clean:
 	rm -rf build
