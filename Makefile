@@ -4,12 +4,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp
 CORNER ?= tt
 BENCHES := sp noise stab power pd wake startup tone twotone
+GDS := build/gds/lna_core.gds
+
+# the drawing runs under a Python that carries the klayout module, not the venv's
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 
 # every target runs with the project's own Python, so the benches' post
 # scripts find scikit-rf on a fresh machine as well as in CI
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build test signoff check pending sim typical crossings clean
+.PHONY: all build layout plots test signoff check pending sim typical crossings clean
 
 all: build
 
@@ -18,9 +22,20 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(VENV)/installed
+build: $(VENV)/installed layout
 	$(PYTHON) -m compileall -q meisink
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+layout: $(GDS)
+
+$(GDS): layout/draw_core.py
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "$(KLAYOUT_PYTHON) has no klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/draw_core.py $@
+
+plots: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: layout/plot_core.py $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot_core.py $(GDS) $@
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -25,9 +25,4 @@ XMCGN CG PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4
 * rf ground for the cascode gate up to 10 GHz
 XCDEC CG VSS sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
-* estimated wire loads
-CW_G G VSS 10f
-CW_S S VSS 10f
-CW_X X VSS 10f
-CW_D D VSS 15f
 .ends lna_cascode

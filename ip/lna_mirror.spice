@@ -10,6 +10,4 @@ XR1 IBN G VSS sky130_fd_pr__res_high_po w=1.41 l=15.96
 * power-down pull-down, on the replica side to keep G clean
 XMPD IBN PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load
-CW_IBN IBN VSS 5f
 .ends lna_mirror

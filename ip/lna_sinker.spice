@@ -26,7 +26,4 @@ XRB IBP CN VSS sky130_fd_pr__res_high_po w=1.41 l=25.13
 * power-down pull-up
 XMPU IBP PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-CW_PG PG VSS 5f
-CW_IBP IBP VSS 5f
 .ends lna_sinker
