@@ -67,3 +67,23 @@ noise figure is now 4.42 dB at ss_hot and 3.39 dB at tt, S11 stays at -8.0 dB
 or lower, and the supply power at tt rose from 23.1 to 26.4 mW. A smaller Cex
 (about 0.3 pF) gave 4.1 dB at ss_hot but narrowed the match until S11 reached
 -4.9 dB at ff_hot.
+
+Noise figure over 5 dB on the extracted core
+--------------------------------------------
+
+The first extraction of lna_core gave a noise figure of 5.07 dB at ss_hot
+(4.49 dB on the schematic) and 3.89 dB at tt, with S21 down by 0.6 dB. The
+drawn core adds about 70 fF on the sinker's gate side (PGM to VDD 31 fF and to
+X 14 fF, from the metal 1 stripes along Mp's 80 fingers, CN to VSS 34 fF from
+Cc's bottom plate) and 35 fF from G and GM1 to S. Removing these capacitors one
+group at a time from the extracted netlist lowered the noise figure at ss_hot by
+0.36 dB (sinker gate side) and 0.15 dB (G to S). Every group loads G, so the
+input resonance moved down and the noise figure rose at 2.4 GHz, the band edge
+where M1's noise dominates. Turning Cc over, so that its bottom plate sits on G,
+made it 0.03 dB worse. Lg was cut from 6.2 to 5.6 nH to put the match back in
+the band. The noise figure is then 4.73 dB at ss_hot and 3.63 dB at tt
+(noise bench on the extracted core), S11 is -7.6 dB or lower and the S21
+window narrows from 1.0 to 0.7 dB. A smaller Cex (13 to 15 um square) with Lg
+at 6.0 to 6.4 nH gave 4.35 to 4.66 dB at ss_hot but raised S21 by up to
+0.8 dB, which lowered the two-tone IIP3 at RFOUT by 0.8 dB at tt, so Cex stays
+at 16 um square.
