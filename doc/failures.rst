@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each entry gives what failed, its cause and the fix. Figures come from runs of
 the project's benches during the first design pass, at the typical corner
@@ -87,3 +87,48 @@ window narrows from 1.0 to 0.7 dB. A smaller Cex (13 to 15 um square) with Lg
 at 6.0 to 6.4 nH gave 4.35 to 4.66 dB at ss_hot but raised S21 by up to
 0.8 dB, which lowered the two-tone IIP3 at RFOUT by 0.8 dB at tt, so Cex stays
 at 16 um square.
+=======
+Sinker current set by the diode's drain voltage
+-----------------------------------------------
+
+The sinker Mp ran at 150 uA at ss_cold and 726 uA at ff_hot, against 14 and
+28 uA in its 1:8 diode, because Mp sits at 1.02 to 1.07 V source to drain and
+the diode at its own Vsg of 0.48 to 0.87 V, and a 0.15 um device at these
+currents moves about 1.7 times its current per volt of drain voltage. The
+diode was replaced by a 5-finger reference device whose drain is held one
+NMOS Vgs below VDD by a long NMOS clamp (XMC, gate on PDB), with a single
+finger that feeds the clamp. The reference's drain then follows X within
++0.01 to -0.09 V over the corners (op runs on the schematic), and the sinker
+takes 196 uA at ss_cold, 308 uA at tt and 508 uA at ff_hot from the same four
+IBP units.
+
+Sinker bias node reactive at the tone spacing
+---------------------------------------------
+
+With the new bias and the 6 kohm gate bias resistor, the sinker's gain on the
+IIP3 at D fell at ff_cold from 2.02 dB with the old diode to 1.32 dB, and at
+tt from 2.88 to 2.56 dB (twotone bench, schematic). The bias node, a feedback
+loop through the clamp, measures about 4.8 kohm at -18 degrees at 10 MHz
+against about 2 kohm, resistive, for the old diode. The tone spacing therefore
+met a reactive termination at the sinker's gate, and the lower and upper IM3
+products of the sinker moved apart, to 23 and 46 degrees from anti-phase with
+those of M1 at ff_cold. Both a 2 pF decoupling capacitor at the bias node and
+an 18 kohm gate bias resistor brought ff_cold back to 2.04 dB, with the two
+products within 6 degrees. The resistor was kept, because it adds no device
+and less noise at CN. Rb (Cc + Cgp) is now about 60 ns, and the wake-up at
+ss_cold is 0.78 us on the schematic.
+
+Sinker gain on the IIP3 under 3 dB
+----------------------------------
+
+The sinker_gain_d row (3 dB at every corner) is met at ss_cold only. Swept with
+an ideal IBP source (twotone bench at -30 dBm a tone, 100 to 600 uA in the
+sinker), the sinker's IM3 current at D reaches at most 0.48 of that of M1 at
+tt, 0.38 at ss_hot and 0.42 at ff_hot, where 0.5 in phase is the least for
+3 dB. At ff_cold it reaches 0.6 to 0.7 but stays 33 to 42 degrees from
+anti-phase, which bounds the gain near 2 dB at any current. With the sinker
+at 200 to 500 uA, the gain is 3.72 dB at ss_cold, 2.94 dB at tt, 1.70 dB at
+ss_hot, 2.05 dB at ff_hot and 2.07 dB at ff_cold. The bias cannot close this,
+because more current moves Mp past the peak of its third-order term. A
+stronger sinker (more gate swing through a larger Cc, or a wider Mp) adds
+capacitance at G, and the ff_cold phase comes from the core.
