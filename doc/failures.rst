@@ -94,7 +94,7 @@ Sinker current set by the diode's drain voltage
 The sinker Mp ran at 150 uA at ss_cold and 726 uA at ff_hot, against 14 and
 28 uA in its 1:8 diode, because Mp sits at 1.02 to 1.07 V source to drain and
 the diode at its own Vsg of 0.48 to 0.87 V, and a 0.15 um device at these
-currents moves about 1.7 times its current per volt of drain voltage. The
+currents changes its current by 150 to 190% per volt of drain voltage. The
 diode was replaced by a 5-finger reference device whose drain is held one
 NMOS Vgs below VDD by a long NMOS clamp (XMC, gate on PDB), with a single
 finger that feeds the clamp. The reference's drain then follows X within
@@ -106,8 +106,9 @@ Sinker bias node reactive at the tone spacing
 ---------------------------------------------
 
 With the new bias and the 6 kohm gate bias resistor, the sinker's gain on the
-IIP3 at D fell at ff_cold from 2.02 dB with the old diode to 1.32 dB, and at
-tt from 2.88 to 2.56 dB (twotone bench, schematic). The bias node, a feedback
+IIP3 at D fell at ff_cold from 2.02 dB with the old diode to 1.32 dB (both
+copies side by side in one two-tone run with the bench's tones), and at tt
+from 2.88 to 2.56 dB (twotone bench, schematic). The bias node, a feedback
 loop through the clamp, measures about 4.8 kohm at -18 degrees at 10 MHz
 against about 2 kohm, resistive, for the old diode. The tone spacing therefore
 met a reactive termination at the sinker's gate, and the lower and upper IM3

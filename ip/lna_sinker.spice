@@ -28,8 +28,8 @@ XRPH6 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRPH7 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
 
 * gate bias, about 18 kohm: Rb (Cc + Cgp) near 60 ns
-* the bias loop looks like 5 to 8 kohm with a reactive part at the tone spacing,
-* which split the two IM3 products by 20 degrees behind 6 kohm; 18 kohm swamps it
+* the bias loop alone is 5 to 8 kohm and reactive at the tone spacing, which behind
+* 6 kohm split the lower and upper IM3 products by 23 degrees at ff_cold
 XRB bias CN VSS sky130_fd_pr__res_high_po w=0.69 l=36.35
 
 * power-down pull-up
