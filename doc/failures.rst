@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each entry gives what failed, its cause and the fix. Figures come from runs of
 the project's benches during the first design pass, at the typical corner
@@ -87,7 +87,7 @@ window narrows from 1.0 to 0.7 dB. A smaller Cex (13 to 15 um square) with Lg
 at 6.0 to 6.4 nH gave 4.35 to 4.66 dB at ss_hot but raised S21 by up to
 0.8 dB, which lowered the two-tone IIP3 at RFOUT by 0.8 dB at tt, so Cex stays
 at 16 um square.
-=======
+
 Sinker current set by the diode's drain voltage
 -----------------------------------------------
 
