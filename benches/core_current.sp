@@ -6,7 +6,10 @@ lna_core drain current, ideal bias
 VDD vdd 0 pwl(0 0 1u {vdd})
 VPD pd 0 0
 IBN vdd ibn 210u
-IBP ibp 0 20u
+
+* sinker's bias off, so that Ld carries M1's current alone
+VPBIAS pbias vdd 0
+VIBP ibp vdd 0
 
 * gate resistances of the level above, and the inductors
 RGATE_M1 g gm1 4.6
@@ -14,7 +17,7 @@ RGATE_MP pg pgm 2.7
 XLD vdd d ind_q10 l=8n
 XLS s 0 ind_q10 l=0.85n
 
-XDUT g gm1 s d ibn ibp pg pgm pd vdd vdd 0 lna_core
+XDUT g gm1 s d ibn ibp pbias pg pgm pd vdd 0 lna_core
 
 .control
 save l.xld.l1#branch

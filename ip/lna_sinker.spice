@@ -1,18 +1,13 @@
 * folded pmos imd sinker
-.subckt lna_sinker G X IBP PG PGM PDB VDD VSS
+.subckt lna_sinker G X IBP PBIAS PG PGM VDD VSS
 
 * sinker, 80 x 5 um in moderate inversion: positive third-order term, gate about 0.38 pF
 XMP X PGM VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80 ad=58 as=58 pd=423.2 ps=423.2
 
-* bias, 80:6 fingers
-* xmd carries most of IBP with its drain held near X rather than at its own vsg,
+* bias device, 80:6 fingers
+* its drain (IBP) is held near X by the clamp in lna_bias rather than at its own vsg,
 * because at l = 0.15 the sinker's current follows its source-drain voltage
-XMD IBP bias VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMG bias bias VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ feeds xmc, 6 to 13% of IBP
-
-* drain clamp: IBP sits one nmos vgs below VDD, as X sits below the cascode's gate
-* long, so that its vgs at about 2 uA comes within 0.1 V of M2's at every corner
-XMC bias PDB IBP VSS sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD IBP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * coupling from G, 3 pF, large against the sinker's gate
 XCC G CN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -30,10 +25,6 @@ XRPH7 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
 * gate bias, about 18 kohm: Rb (Cc + Cgp) near 60 ns
 * the bias loop alone is 5 to 8 kohm and reactive at the tone spacing, which behind
 * 6 kohm split the lower and upper IM3 products by 23 degrees at ff_cold
-XRB bias CN VSS sky130_fd_pr__res_high_po w=0.69 l=36.35
-
-* power-down pull-up
-* IBP tied to VDD also turns the sinker off: xmd and xmc then carry nothing and xmg lifts bias to VDD
-XMPU bias PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB PBIAS CN VSS sky130_fd_pr__res_high_po w=0.69 l=36.35
 
 .ends lna_sinker

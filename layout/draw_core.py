@@ -33,9 +33,8 @@ PAD = (0.76, 1.09)  # dummy gate pad, beyond the strap
 
 # sinker bias devices: edit here when the bias network changes
 SINKER_BIAS = {
-    "XMD": {"w": 5.0, "l": 0.15, "fingers": 10, "drain": "IBP", "gate": "IBP"},
-    "XMPU": {"w": 2.0, "l": 0.15, "fingers": 1, "drain": "IBP", "gate": "PDB"},
-    "XRB": {"w": 1.41, "l": 25.13},
+    "XMD": {"w": 5.0, "l": 0.15, "fingers": 6, "drain": "IBP", "gate": "PBIAS"},
+    "XRB": {"w": 0.69, "l": 36.35},
 }
 
 
@@ -302,7 +301,8 @@ def high_po(drawing, x1, y1, w, l, vertical=True, implants=True):
     d.rect("poly", *box(0, 0, w, length))
     d.rect("polyres", *box(0, head, w, head + l))
     if implants:
-        d.rect("rpm", *box(-0.2, -0.2, w + 0.2, length + 0.2))
+        side = max(0.2, snap((1.27 - w) / 2 + GRID / 2))  # rpm at least 1.27 wide
+        d.rect("rpm", *box(-side, -0.2, w + side, length + 0.2))
         d.rect("psdm", *box(-0.11, -0.11, w + 0.11, length + 0.11))
         d.rect("npc", *box(-0.095, -0.095, w + 0.095, length + 0.095))
     count = math.floor((w - 0.69) / 0.71 + 1e-6) + 1
@@ -344,30 +344,13 @@ def sinker_row(d, x0, y0):
     return Row(d, "pfet", x0, y0, diode["w"], diode["l"], gates, regions)
 
 
-def pull_up(d, x0, y0):
-    device = SINKER_BIAS["XMPU"]
-    return Row(d, "pfet", x0, y0, device["w"], device["l"], [device["gate"]] * device["fingers"],
-               [device["drain"], "VDD"], straps=("top",))
-
-
-def wire_pull_up(d, pull, bias_bar, ring_right, edge):
-    """Drain on the diode's bar, which runs on to the edge, source to the ring, gate out to the edge."""
-    x = pull.region_x(0)
-    d.rect("m2", bias_bar[0], bias_bar[1], edge, bias_bar[3])
-    d.cuts("via", 0.15, 0.17, x - 0.075, bias_bar[1] + 0.085, x + 0.075, bias_bar[3] - 0.085)
-    x = pull.region_x(1)
-    d.rect("m1", x - 0.13, pull.y0 + 0.5, ring_right, pull.y1 - 0.5)
-    net, side, x1, y1, x2, y2 = pull.pieces[0]
-    d.cuts("via", 0.15, 0.17, x1 + 0.055, y1 + 0.085, x2 - 0.055, y2 - 0.085)
-    return d.rect("m2", x1, y1, edge, y2)
-
-
-def bias_resistor(d, x0, y0, bias_bar, cn_head, bottom):
-    """Rb upright: its IBP head up to the diode's bar, its CN head along the bottom edge to a head of Rph."""
+def bias_resistor(d, x0, y0, bias_bus, cn_head, bottom):
+    """Rb upright: its PBIAS head up on met4 to the bias bus, its CN head along the bottom edge to a head of Rph."""
     device = SINKER_BIAS["XRB"]
     low, high = high_po(d, x0, y0, device["w"], device["l"])
-    d.stack("m1", "m2", *high)
-    d.rect("m2", high[0], high[1], high[2], bias_bar[3])
+    d.stack("m1", "m4", *high)
+    d.rect("m4", high[0], high[1], high[2], bias_bus[3])
+    d.stack("m2", "m4", high[0], bias_bus[1], high[2], bias_bus[3])
     d.stack("m1", "m2", *low)
     d.rect("m2", low[0], bottom, low[2], low[3])
     d.rect("m2", cn_head[0], bottom, low[2], bottom + 0.6)
@@ -475,12 +458,11 @@ def draw(d):
     d.rect("m3", cdec["bottom"][2], base + 45.0, cdq["bottom"][0], base + 55.0)
     right_edge = cdq["bottom"][2]
 
-    # sinker: XMCGP, Mp with its diode, XMPU, in one n-well ring
+    # sinker: XMCGP, Mp with its bias device, in one n-well ring
     xp, yp = m1_right + 1.9 + 0.41 + 2.5 + 4.49, base + 3.0
     sinker = sinker_row(d, xp, yp)
     gate_switch_p = Row(d, "pfet", xp - 3.2, yp, 5.0, 0.15, ["PD", "PD"], ["VDD", "CG", "VDD"], straps=("bottom",))
-    pull = pull_up(d, sinker.x1 + 1.0, yp + 1.0)
-    pinner = (xp - 3.9, yp - 1.65, pull.x1 + 1.0, yp + 6.65)
+    pinner = (xp - 3.9, yp - 1.65, sinker.x1 + 1.0, yp + 6.65)
     ring(d, "n", *pinner)
 
     sinker.bar("X", 0.25, 1.95)
@@ -516,7 +498,14 @@ def draw(d):
     d.rect("m2", pd_x[0], py1, pd_x[1], pd_track[1])
     d.rect("m2", xn - 6.2, pd_track[0], pd_x[1], pd_track[1])
 
-    pdb = wire_pull_up(d, pull, bias, pinner[2], right_edge)
+    # IBP along its bar to the right edge; PBIAS from the bias device's top straps over the ring
+    d.rect("m2", bias[0], bias[1], right_edge, bias[3])
+    pbias = (sinker.y1 + 0.85, sinker.y1 + 1.25)
+    pieces = [piece for piece in sinker.pieces if piece[0] == "PBIAS" and piece[1] == "top"]
+    for net, side, px1, py1, px2, py2 in pieces:
+        d.rect("m1", px1 + 0.1, py1, px2 - 0.1, pbias[1])
+        d.cuts("via", 0.15, 0.17, px1 + 0.1 + 0.055, pbias[0] + 0.085, px2 - 0.1 - 0.055, pbias[1] - 0.085)
+    pbias_bus = d.rect("m2", pieces[0][2], pbias[0], right_edge, pbias[1])
 
     # Cex under M1 with S below it, Cc beside it, G on met4 between them
     cex = mim(d, xn + 3.575, base - 20.0, 16.0, 16.0)
@@ -556,7 +545,7 @@ def draw(d):
     d.rect("m4", pgm_x[0], base - 47.5, pgm_x[1], base - 1.5)
 
     # Rb right of Rph
-    bias_resistor(d, pgm_x[1] + 8.0, base - 31.0, bias, tops[0][0], base - 48.5)
+    bias_resistor(d, pgm_x[1] + 8.0, base - 42.2, pbias_bus, tops[0][0], base - 48.5)
 
     # ports
     d.label("m4", "G", xn - 6.2, base - 5.2, cex["top"][0] + 0.5, base - 4.4)
@@ -568,7 +557,7 @@ def draw(d):
     d.label("m3", "PG", pg_x[0], base - 47.5, pg_x[1], base - 45.5)
     d.label("m4", "PGM", pgm_x[0], base - 47.5, pgm_x[1], base - 45.5)
     d.label("m2", "PD", xn - 6.2, pd_track[0], xn - 4.2, pd_track[1])
-    d.label("m2", "PDB", right_edge - 2.0, pdb[1], right_edge, pdb[3])
+    d.label("m2", "PBIAS", right_edge - 2.0, pbias_bus[1], right_edge, pbias_bus[3])
     d.label("m3", "VDD", right_edge - 2.0, yp + 3.05, right_edge, yp + 4.75)
     d.label("m3", "VSS", xn - 6.2, base + 14.0, xn - 4.2, base + 16.0)
 
