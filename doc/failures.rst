@@ -133,3 +133,71 @@ ss_hot, 2.05 dB at ff_hot and 2.07 dB at ff_cold. The bias cannot close this,
 because more current moves Mp past the peak of its third-order term. A
 stronger sinker (more gate swing through a larger Cc, or a wider Mp) adds
 capacitance at G, and the ff_cold phase comes from the core.
+
+Output follower IM3 above the core's
+------------------------------------
+
+With the extracted core, the two-tone bench at tt gave an IIP3 of -0.38 dBm at
+RFOUT against +6.60 dBm at D. Splitting the IM3 at RFOUT into the part carried
+from D and the buffer's own part showed the follower's own IM3 about 12 dB
+above the core's and within 20 degrees of it in phase, so the two added. The
+follower's gate-source voltage followed the whole 50 ohm output current on
+6.3 mA of bias. The follower now has a drain resistor of about 27 ohm whose
+voltage drives the sink's gate through 3 pF, so the sink pulls less as the
+follower pushes more and the follower carries about a third of the output
+current swing. The buffer's own IM3 fell by 11 dB at tt. The IIP3 at RFOUT is
++3.75 dBm at tt and +2.74 dBm or more at every corner, with the same 0.18 pF
+at the input and a supply power of 27.6 mW at tt.
+
+Two other stages were tried first, in a bench of the buffer alone driven at
+the level of D at tt:
+
+- Tying the follower's body to its source in a deep n-well raised the gain by
+  0.3 dB but also raised the IM3 by 2 dB.
+- A complementary follower with a PMOS below the output lowered the IM3 by 11
+  to 16 dB, but its PMOS gate had to sit at -0.03 to -0.2 V. The pfet_01v8
+  threshold is about 0.7 V, and the output is one NMOS gate-source voltage
+  below D, at 0.83 to 0.93 V.
+
+Sinker gain at RFOUT limited by the core
+----------------------------------------
+
+With the new output stage the sinker's gain at RFOUT is 1.17 dB at tt and 0.21
+to 1.70 dB over the corners (two-tone bench), against at least 2 dB. An output
+stage that adds IM3 in phase with the core's can only lower this figure below
+the sinker's gain at D, which is 2.19 dB at tt and 1.37 to 2.44 dB over the
+corners, under 2 dB at ss_hot, ff_hot and ff_cold. The output stage cannot
+close the row unless its own IM3 cancels part of the core's, which would make
+the figure a property of the buffer rather than of the sinker.
+
+Buffer bias leg short of headroom
+---------------------------------
+
+At ss_cold the VGS/R leg ran at 29 uA into a 1:5 mirror. An operating point of
+the whole circuit gave 0.133 V across xmfollow, and 0.317 V across xmvgsbias
+against its saturation voltage of 0.218 V (0.408 V against 0.310 V at ss_hot).
+The saturation voltage of xmvgsbias follows the reference's gate drive, so
+the margin has to come from the gate-source drops below it. The leg now runs at
+about 15 uA into a 1:10 mirror with 1 um long PMOS devices, and xmvgs is four
+times wider. Its resistors are 1.41 um wide, a width of the kit, in place of
+1 um. IBB is 167 uA at tt and the stage draws 6.85 mA. The operating points
+now give these margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - xmfollow vds, vdsat
+     - xmvgsbias vsd, vdsat
+   * - ss_cold
+     - 0.367 V, 0.046 V
+     - 0.470 V, 0.218 V
+   * - ss_hot
+     - 0.628 V, 0.067 V
+     - 0.615 V, 0.310 V
+   * - ss_cold, resistors low
+     - 0.330 V, 0.050 V
+     - 0.439 V, 0.251 V
+   * - ss_hot, resistors low
+     - 0.576 V, 0.072 V
+     - 0.571 V, 0.358 V

@@ -45,13 +45,15 @@ xmoffpbias PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=
 * vgs over r leg
 * xmvgs takes its bias from the reference, so the leg has no zero-current
 * state of its own and restarts with the reference
+* xmvgsbias gets its headroom from the leg below it, not from its own size: its saturation
+* voltage follows the reference's gate drive, so a wider device would only carry more current.
 xmvgsbias drive pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=2.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ about 5 uA
-xmvgs drive vgs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 1.7 V
+xmvgs drive vgs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, a low drop under xmvgsbias at 1.7 V
 xmfollow pibb drive vgs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt and wide, saturated at 0.1 V
-xrvgs1 vgs vgsmid VSS sky130_fd_pr__res_high_po w=1 l=32.4 $ sets the leg current
-xrvgs2 vgsmid VSS VSS sky130_fd_pr__res_high_po w=1 l=32.4 $ sets the leg current
-xmpibb pibb pibb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ lvt for headroom over the follower
-xmibb IBB pibb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ five times xmpibb
+xrvgs1 vgs vgsmid VSS sky130_fd_pr__res_high_po w=1.41 l=74.7 $ 17.5 kohm each, about 15 uA in the leg
+xrvgs2 vgsmid VSS VSS sky130_fd_pr__res_high_po w=1.41 l=74.7 $ sets the leg current
+xmpibb pibb pibb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ lvt, short and lightly run for headroom over xmfollow
+xmibb IBB pibb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=50 ad=58 as=58 pd=414.5 ps=414.5 $ ten times xmpibb
 
 * start-up
 * the rising PDB edge is coupled into start through xcstart, so the kick

@@ -16,12 +16,26 @@ xrgate4 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
 xrbleed gate VDD VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm
 
 * follower
-xfollower VDD gate source VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4 $ lvt for sink headroom at ss_cold, width for gain at 0.18 pF input
+* The drain resistor turns the follower's current into an inverted copy at drain, which drives
+* the sink through xcouple, so the sink pulls less as the follower pushes more. The follower then
+* carries about a third of the output current swing, and the stage's IM3 falls by 10 dB or more.
+* The IM3 is lowest for 20 to 30 ohm over the corners and rises above that, fastest at ff_hot.
+xrdrain1 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5 $ eight in parallel, about 27 ohm, to spread the current
+xrdrain2 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain3 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain4 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain5 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain6 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain7 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain8 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xfollower drain gate source VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4 $ lvt for drain headroom at ss_cold, width for gain at 0.18 pF input
 
 * sink mirror
-xdiode IBB IBB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of the sink
-xcgate IBB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds the sink gate against its cgd
-xsink source IBB VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=240 nf=40 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 1:40, l=0.5 for mirror accuracy
+xdiode IBB IBB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of the sink
+xcgate IBB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, keeps IBB still behind xrsinkbias
+xrsinkbias IBB sinkgate VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ about 11 kohm, 35 ns with xcouple
+xcouple drain sinkgate sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, ten times the sink's gate
+xsink source sinkgate VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=40 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 1:40, short for gm from the coupled drive
 
 * power-down
 xpdswitch IBB PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, IBB stops with PD
@@ -31,6 +45,7 @@ xcout source OUT sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
 
 * estimated wire loads
 cw_source source VSS 20f
+cw_drain drain VSS 20f
 cw_out OUT VSS 20f
 
 .ends lna_buffer
