@@ -96,11 +96,15 @@ The sinker Mp ran at 150 uA at ss_cold and 726 uA at ff_hot, against 14 and
 the diode at its own Vsg of 0.48 to 0.87 V, and a 0.15 um device at these
 currents changes its current by 150 to 190% per volt of drain voltage. The
 diode was replaced by a 5-finger reference device whose drain is held one
-NMOS Vgs below VDD by a long NMOS clamp (XMC, gate on PDB), with a single
+NMOS Vgs below VDD by a long NMOS clamp (gate on PDB), with a single
 finger that feeds the clamp. The reference's drain then follows X within
 +0.01 to -0.09 V over the corners (op runs on the schematic), and the sinker
 takes 196 uA at ss_cold, 308 uA at tt and 508 uA at ff_hot from the same four
-IBP units.
+IBP units. For the drawing, the reference device became six fingers (three
+two-finger units in Mp's common centroid) on five IBP units, which keeps the
+sinker current within 5%, and the clamp, its feeder finger and the power-down
+pull-up moved to lna_bias (xmclamp, xmsinkfeed, xmoffpbias), joined to the
+core through the PBIAS port.
 
 Sinker bias node reactive at the tone spacing
 ---------------------------------------------
