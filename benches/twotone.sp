@@ -1,7 +1,7 @@
 meisink two-tone intermodulation at 2.14 GHz
 .include ../ip/meisink.spice
 .param vdd=1.8
-.param pin=-35
+.param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}
 .option reltol=1e-5
 
@@ -10,8 +10,7 @@ VPD pd_drive 0 0
 RPD pd_drive pd 100
 
 * tones 5 MHz either side of 2.14 GHz, each at pin dBm available;
-* the levels, -35 and -30 dBm, are given again to the post command; at -30 and -25 dBm
-* the slope of the sinker's partly cancelled IM3 left 3 +/- 0.3 at ss_cold
+* the levels, -30 and -25 dBm, are given again to the post command
 VTONE1 src 0 dc 0 sin(0 {vtone} 2.135e9)
 VTONE2 src2 src dc 0 sin(0 {vtone} 2.145e9)
 RSRC src2 rfin 50
@@ -35,13 +34,13 @@ tran 8p 220n 20n 8p
 linearize v(rfout) v(xdut.d)
 write twotone_lo.raw v(rfout) v(xdut.d)
 
-alterparam pin = -30
+alterparam pin = -25
 reset
 tran 8p 220n 20n 8p
 linearize v(rfout) v(xdut.d)
 write twotone_hi.raw v(rfout) v(xdut.d)
 
-alterparam pin = -35
+alterparam pin = -30
 reset
 alter RSINKEROFF 1
 tran 8p 220n 20n 8p

@@ -85,8 +85,25 @@ the band. The noise figure is then 4.73 dB at ss_hot and 3.63 dB at tt
 (noise bench on the extracted core), S11 is -7.6 dB or lower and the S21
 window narrows from 1.0 to 0.7 dB. A smaller Cex (13 to 15 um square) with Lg
 at 6.0 to 6.4 nH gave 4.35 to 4.66 dB at ss_hot but raised S21 by up to
-0.8 dB, which lowered the two-tone IIP3 at RFOUT by 0.8 dB at tt, so Cex stays
-at 16 um square.
+0.8 dB, which lowered the two-tone IIP3 at RFOUT by 0.8 dB at tt with the first
+output stage. Once the push-pull output stage had put the IIP3 at RFOUT 2.6 dB
+or more above its row, Cex was cut to 15 um square with Lg kept at 5.6 nH. On
+the extracted core the noise figure is then 3.36 dB at tt and 4.37 dB at
+ss_hot, S11 is -6.99 dB at ff_hot, its worst, and the IIP3 at RFOUT falls by
+0.2 to 0.3 dB.
+
+Two-tone levels
+---------------
+
+With the clamp bias on the schematic, the two-tone at -30 and -25 dBm a tone
+gave an IM3 slope of 3.34 dB/dB at D at ss_cold, outside the 3 +/- 0.3 that
+the measurement accepts, so the run gave no figure. Lowering the levels to -35
+and -30 dBm passed there but failed at ff_hot on the extracted core (3.33).
+Two more levels at ff_hot gave 2.60 dB/dB between -45 and -40 dBm and 2.68
+between -40 and -35, so at D the IM3 reaches the simulator's floor below
+-35 dBm, about 90 dB under the tones. With the final sinker bias and output
+stage, every corner gives 2.99 to 3.14 dB/dB at -30 and -25 dBm (twotone
+bench on the extracted core), and the levels stay there.
 
 Sinker current set by the diode's drain voltage
 -----------------------------------------------
@@ -137,6 +154,43 @@ ss_hot, 2.05 dB at ff_hot and 2.07 dB at ff_cold. The bias cannot close this,
 because more current moves Mp past the peak of its third-order term. A
 stronger sinker (more gate swing through a larger Cc, or a wider Mp) adds
 capacitance at G, and the ff_cold phase comes from the core.
+
+Three designs of the sinker's bias were run at every corner against this row
+and against the 2 dB row at RFOUT (twotone bench, gain at D in dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - 1:8 diode at its own Vsg, 6 kohm Rb (schematic, figures of the design review)
+     - 3.19
+     - 3.59
+     - 1.89
+     - 1.51
+     - 1.81
+   * - clamped bias device, 6 kohm Rb (schematic)
+     - 2.56
+     - not run
+     - not run
+     - not run
+     - 1.32
+   * - clamped bias device, 18 kohm Rb (schematic)
+     - 2.94
+     - 3.72
+     - 1.70
+     - 2.05
+     - 2.07
+
+The last design, drawn and extracted with the push-pull output stage, gives
+2.24, 2.95, 1.98, 1.75 and 1.29 dB at D and 1.18, 1.99, 0.91, 0.42 and
+0.97 dB at RFOUT in the same order of corners. Both rows stay in the
+configuration as stretch rows of the project's own, printed with these
+figures, and in signoff/pending.
 
 Output follower IM3 above the core's
 ------------------------------------

@@ -10,7 +10,7 @@ XM1 X GM1 S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=23.2 pd=17
 XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131.6 ps=131.6
 
 * gate-source extension, sets the input Q and the match
-XCEX G S sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCEX G S sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * drain de-Q, about 110 ohm across Ld: holds S21 near 14 dB for the buffer
 * Rdeq returns through Cdq, not to VDD, so Ld carries all of the cascode's dc current

@@ -508,7 +508,7 @@ def draw(d):
     pbias_bus = d.rect("m2", pieces[0][2], pbias[0], right_edge, pbias[1])
 
     # Cex under M1 with S below it, Cc beside it, G on met4 between them
-    cex = mim(d, xn + 3.575, base - 20.0, 16.0, 16.0)
+    cex = mim(d, xn + 3.575, base - 19.0, 15.0, 15.0)
     cc = mim(d, cex["capm"][2] + 1.9, base - 42.0, 38.0, 38.0)
     d.rect("m4", cex["top"][2] - 0.5, base - 10.0, cc["top"][0] + 0.5, base - 5.0)
 
