@@ -2,11 +2,13 @@
 and writes doc/crossings.rst from the tables that signoff sim leaves.
 
 Usage: python3 doc/crossings.py [BENCH ...]   (from the project's root; make crossings)
+       python3 doc/crossings.py --from-logs     rewrites the report from the last run's logs
 """
 
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -46,6 +48,22 @@ def write_config(name, process, vdd, temp, passives):
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
+def row_scopes():
+    """How each row of the configuration and its included limits applies: at every corner, at some
+    corners only (then a crossing shows it for information), or as a stretch row that gates nothing."""
+    scopes = {}
+    config = tomllib.loads((ROOT / "signoff" / "meisink.toml").read_text())
+    included = tomllib.loads((ROOT / config["include"]).read_text())
+    for spec in included.get("spec", []) + config.get("spec", []):
+        if spec.get("stretch"):
+            scopes[spec["name"]] = "stretch"
+        elif "corners" in spec:
+            scopes[spec["name"]] = ", ".join(spec["corners"]) + " only"
+        else:
+            scopes[spec["name"]] = "every corner"
+    return scopes
+
+
 def read_rows(log, bench, corner):
     """Rows of one signoff sim run (name, status and signoff's own words), and
     the line of every figure that the bench printed."""
@@ -74,14 +92,33 @@ def run_corner(crossing, benches):
     return name, results
 
 
-def main(benches):
-    BUILD.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(
-        ["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True
-    ).stdout.strip() or "unknown"
+def read_corner(crossing, benches):
+    name = crossing[0]
+    results = []
+    for bench in benches:
+        log = BUILD / f"{name}.{bench}.log"
+        if not log.is_file():
+            raise SystemExit(f"{log.relative_to(ROOT)}: no log of the last run")
+        rows, figures = read_rows(log, bench, name)
+        results.append((bench, None, rows, figures, log))
+    return name, results
 
-    with ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
-        outcomes = dict(pool.map(lambda crossing: run_corner(crossing, benches), CROSSINGS))
+
+def main(benches, from_logs=False):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    revision = BUILD / "revision"
+    if from_logs:
+        if not revision.is_file():
+            raise SystemExit(f"{revision.relative_to(ROOT)}: the last run left no revision")
+        commit = revision.read_text().strip()
+        outcomes = dict(read_corner(crossing, benches) for crossing in CROSSINGS)
+    else:
+        commit = subprocess.run(
+            ["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True
+        ).stdout.strip() or "unknown"
+        revision.write_text(commit + "\n")
+        with ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
+            outcomes = dict(pool.map(lambda crossing: run_corner(crossing, benches), CROSSINGS))
 
     lines = [
         "Crossings",
@@ -91,8 +128,11 @@ def main(benches):
         "",
         "Each bench was run once, without mismatch, at the crossings of the supply,",
         "temperature and passive ranges that the locked corners do not cover, by",
-        f"``make crossings`` on revision {commit}. Each status and figure is the",
-        "row line that ``signoff sim`` printed for that run.",
+        f"``make crossings`` on revision {commit}. lna_core is simulated from its",
+        "extraction, lna_bias and lna_buffer from their schematics. Each status and",
+        "figure is the row line that ``signoff sim`` printed for that run, in its own",
+        "words. A row that the configuration holds at fewer corners, or as a stretch",
+        "row, is shown for information and decides nothing here.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -108,27 +148,36 @@ def main(benches):
         lines += [f"   * - {name}", f"     - {process}", f"     - {vdd} V", f"     - {temp} C",
                   f"     - {passives}", f"     - {about}"]
 
+    scopes = row_scopes()
     failed = []
     for name, *_ in CROSSINGS:
         lines += ["", name, "-" * len(name), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - bench", "     - row", "     - status", "     - figure"]
+                  "   * - bench", "     - row", "     - applies", "     - status", "     - figure"]
         for bench, code, rows, figures, log in outcomes[name]:
-            if code != 0 or not rows:
+            # a run fails when it printed no row, or a row held at every corner was not met;
+            # a nonzero exit with only other rows missed is what signoff sim does for those
+            binding_missed = [row for row, status, _ in rows
+                              if scopes.get(row, "every corner") == "every corner" and not status.startswith("met")]
+            if not rows or binding_missed:
                 failed.append(f"{name} {bench}")
             if not rows:
-                lines += [f"   * - {bench}", "     - (none)", f"     - no row printed, exit {code}",
+                lines += [f"   * - {bench}", "     - (none)", "     -", f"     - no row printed, exit {code}",
                           f"     - see build/crossings/{log.name}"]
             for row, status, detail in rows:
-                lines += [f"   * - {bench}", f"     - {row}", f"     - {status}", f"     - {detail}"]
+                lines += [f"   * - {bench}", f"     - {row}", f"     - {scopes.get(row, 'not in the configuration')}",
+                          f"     - {status}", f"     - {detail}"]
             if figures:
-                lines += [f"   * - {bench}", "     - (printed)", "     -", f"     - {figures}"]
+                lines += [f"   * - {bench}", "     - (printed)", "     -", "     -", f"     - {figures}"]
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"wrote {REPORT.relative_to(ROOT)}")
     if failed:
-        print("runs that failed or printed no row: " + ", ".join(failed))
+        print("runs that printed no row or missed a row held at every corner: " + ", ".join(failed))
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or BENCHES))
+    arguments = sys.argv[1:]
+    from_logs = "--from-logs" in arguments
+    arguments = [each for each in arguments if each != "--from-logs"]
+    sys.exit(main(arguments or BENCHES, from_logs))

@@ -37,19 +37,18 @@ specification was eased.
      - At ss_cold a constant-gm buffer current falls to 3 mA and the
        follower's IM3 pulls the total under -8 dBm.
      - risks IIP3 row
-     - The buffer current comes from a VGS/R leg: 5.37 mA or more at every
-       corner, 6.24 mA at tt. The follower still limits the IIP3 (an OIP3 of
-       about +13.5 dBm at 6 mA in a buffer-only two-tone run outside CI), so
-       S21 is held near 14 dB.
+     - The buffer current comes from a VGS/R leg: 5.62 mA or more at every
+       corner, 6.96 mA at tt. The follower first limited the IIP3, so it was
+       made push-pull (F1).
      - project row buffer_after_wake; project row iip3_transistors; a
        buffer-only two-tone and the model's follower fit come with the model
    * - R4
      - With R1 of 10 kohm and Cc left out, the wake-up at ss_cold with res and
        MIM high takes 1.01 us plus the reference.
      - blocks wake_up
-     - R1 about 4 kohm, Cin 4 pF, Rb (Cc + Cgp) about 20 ns, and a start-up
-       kick coupled from the PD edge.
-     - wake bench, every corner (0.665 us at ss_cold)
+     - R1 about 4 kohm, Cin 4 pF, Rb (Cc + Cgp) about 60 ns since the sinker's
+       bias was redesigned (F2), and a start-up kick coupled from the PD edge.
+     - wake bench, every corner (0.749 us at ss_cold on the extracted core)
    * - R5
      - pd and wake benches that start with PD high read leakage from the
        reference's zero-current state, so a reference that ignores PD passes.
@@ -85,8 +84,8 @@ specification was eased.
      - risks IIP3 under mismatch
      - The power bench prints the core and sinker currents of every sample:
        4.5% and 4.8% sigma over 20 samples at tt.
-     - power bench with 20 samples; the IIP3 spread over 20 samples comes
-       with the model
+     - power bench with 20 samples; project row iip3_mismatch (twotone bench,
+       20 samples at tt, with the sinker current of every sample)
    * - S1
      - After a power-down the core returns but a self-biased buffer leg or the
        sinker could stay off, and no bench would see it.
@@ -96,3 +95,130 @@ specification was eased.
        currents are within 5% of their first PD-low values 1 us after the
        second falling edge of PD.
      - wake bench, every corner; project row buffer_after_wake
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was then read as netlists, benches, operating points
+and waveforms, and its RF figures and IIP3 were recomputed with decks written
+for the review. Findings F1 to F6 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The whole circuit's IIP3 at 2.14 GHz is -0.35 dBm at tt while the core
+       alone, read at D, reaches +7.50 dBm. The follower's IM3 is about five
+       times the core's, so the sinker adds 0.46 dB at RFOUT.
+     - hides the design's technique
+     - The follower's drain resistor (about 27 ohm) drives the sink's gate
+       through 3 pF, so the output stage works push-pull and its own IM3 falls
+       by about 11 dB. IIP3 at RFOUT is +3.43 dBm at tt and +2.30 dBm at
+       ss_hot, its worst, with 27.6 mW at tt.
+     - twotone bench, every corner, IIP3 at D and at RFOUT with and without
+       the sinker's bias; project rows iip3_transistors,
+       iip3_transistors_typical, iip3_mismatch; stretch row sinker_gain_out
+   * - F2
+     - The sinker carries 149 uA at ss_cold and 723 uA at ff_hot (4.9:1)
+       against 1.8:1 for the core, because its diode sits at its own Vsg and
+       Mp at 1.05 V.
+     - risks the sinker's gain
+     - The bias device's drain is clamped one NMOS Vgs below VDD, as X is,
+       and follows X within 0.1 V. The sinker carries 204 to 529 uA (2.6:1)
+       against 5.2 to 10.5 mA in the core. Its gain at D stays under 3 dB at
+       four corners, a row printed as unmet after three attempts.
+     - twotone bench, every corner (sinker current printed); stretch row
+       sinker_gain_d; project row iip3_mismatch
+   * - F3
+     - At ss_hot the noise figure has 0.6 dB of margin on the schematic, and
+       gate resistance and layout capacitance on G, CN and PG are not
+       simulated.
+     - risks nf_max
+     - M1 and Mp have gates contacted on both sides, their gate resistance
+       (4.6 and 2.7 ohm) is carried outside the drawn core, and Lg and Cex were
+       retuned for the extracted capacitance: 4.37 dB at ss_hot and 3.36 dB at
+       tt on the extracted core.
+     - noise bench, every corner, on the extracted core with the estimates in
+       place; rows nf_max and nf_stretch
+   * - F4
+     - Benches probe devices inside lna_core, whose extracted devices are
+       renamed. A missing vector voids the wake run or reads 0.
+     - blocks wake_up once drawn
+     - Benches read the sinker's current as I(Ls) - I(Ld) and the core's as
+       I(Ld), outside the core.
+     - every bench at every corner on the extracted core
+   * - F5
+     - Resistors off the kit's widths (Rph 40 x 0.5 um, R1 and Rb 1 um wide,
+       xrref and xrvgs 2 and 1 um).
+     - blocks layout
+     - Every res_high_po is at 0.35, 0.69, 1.41, 2.85 or 5.73 um, Rph as seven
+       5.73 um segments, with lengths recomputed.
+     - lna_core DRC and LVS (signoff/lna_core.toml)
+   * - F6
+     - At ss_cold the buffer's bias leg leaves 0.132 V across xmfollow and
+       xmvgsbias 0.098 V above its saturation voltage.
+     - margin
+     - The leg runs at about 15 uA into a 1:10 mirror with 1 um PMOS devices
+       and a wider xmvgs: 0.32 V and 0.25 V of margin at ss_cold.
+     - operating points at ss_cold and ss_hot (design failures, "Buffer bias
+       leg short of headroom"); the crossings
+
+
+Review of the output stage and the sinker's bias
+------------------------------------------------
+
+The push-pull output stage and the clamped sinker bias changed the
+architecture, so they were reviewed again, by reading and with 39 simulation
+runs on the extracted core, at the five corners and three crossings (ss at
+1.7 V with res and MIM low at -40 and 85 C, ff at 1.7 V and 85 C). No row of
+the specification failed. The findings are margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Each of the eight 5.73 um drain resistors of the follower carried
+       0.87 mA at tt and 1.20 mA at ff_cold (152 and 210 uA/um), above the
+       100 uA/um that the PDK's notes prefer for precision poly resistors.
+     - margin
+     - Eighteen segments of 5.73 x 7.3 um keep about 27 ohm at no more than
+       93 uA/um at ff_cold.
+     - power and wake benches (buffer current), every corner
+   * - B2
+     - The resized VGS/R leg rang after a 2 uA, 0.5 ns kick into vgs: 248 MHz
+       with a damping ratio of 0.36 at ss_cold, 0.35 at ff_cold.
+     - margin
+     - 0.2 pF on the leg's drive node (xcdrive). At ss_cold the kick then
+       gives one undershoot and no ringing.
+     - wake and startup benches, every corner; the crossings
+   * - B3
+     - After PD falls at ss_cold the sinker's current stays under 12 uA for
+       350 ns and settles to 1% at 1.06 us, because Cc must swing about 1.8 V
+       through the five IBP units. The wake row times the core current, in
+       which 1% is a quarter of the sinker's.
+     - margin
+     - None: the wake row is met (0.75 us at ss_cold) and only the sinker's
+       IIP3 gain is late, by up to 1.06 us after PD falls.
+     - wake bench (sinker current printed, within 5% after 1 us)
+   * - B4
+     - At ff_hot IBP sits 86 mV above X, so Mp carries 1.19 times its share
+       of the bias device's current per finger (1.04 at tt, 0.98 at
+       ss_cold), about 90 uA more at 529 uA.
+     - margin
+     - None: the clamp at about 2 uA cannot follow M2's gate-source voltage
+       at M2's current density, and a replica of M2 at that density would
+       take the power that is left at tt. The sinker's current per corner is
+       printed by the twotone and power benches.
+     - twotone and power benches, every corner

@@ -187,8 +187,8 @@ and against the 2 dB row at RFOUT (twotone bench, gain at D in dB):
      - 2.07
 
 The last design, drawn and extracted with the push-pull output stage, gives
-2.24, 2.95, 1.98, 1.75 and 1.29 dB at D and 1.18, 1.99, 0.91, 0.42 and
-0.97 dB at RFOUT in the same order of corners. Both rows stay in the
+2.21, 2.97, 1.92, 1.69 and 1.33 dB at D and 1.14, 1.99, 0.87, 0.39 and
+1.00 dB at RFOUT in the same order of corners. Both rows stay in the
 configuration as stretch rows of the project's own, printed with these
 figures, and in signoff/pending.
 

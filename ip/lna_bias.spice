@@ -50,6 +50,7 @@ xmoffpbias PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=
 xmvgsbias drive pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=2.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ about 5 uA
 xmvgs drive vgs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, a low drop under xmvgsbias at 1.7 V
 xmfollow pibb drive vgs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt and wide, saturated at 0.1 V
+xcdrive drive VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, damps the leg's loop, which rang near 250 MHz at ss_cold
 xrvgs1 vgs vgsmid VSS sky130_fd_pr__res_high_po w=1.41 l=74.7 $ 17.5 kohm each, about 15 uA in the leg
 xrvgs2 vgsmid VSS VSS sky130_fd_pr__res_high_po w=1.41 l=74.7 $ sets the leg current
 xmpibb pibb pibb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ lvt, short and lightly run for headroom over xmfollow

@@ -20,14 +20,24 @@ xrbleed gate VDD VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm
 * the sink through xcouple, so the sink pulls less as the follower pushes more. The follower then
 * carries about a third of the output current swing, and the stage's IM3 falls by 10 dB or more.
 * The IM3 is lowest for 20 to 30 ohm over the corners and rises above that, fastest at ff_hot.
-xrdrain1 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5 $ eight in parallel, about 27 ohm, to spread the current
-xrdrain2 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrdrain3 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrdrain4 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrdrain5 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrdrain6 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrdrain7 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrdrain8 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrdrain1 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3 $ eighteen in parallel, about 27 ohm, under 100 uA/um at ff_cold
+xrdrain2 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain3 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain4 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain5 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain6 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain7 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain8 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain9 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain10 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain11 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain12 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain13 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain14 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain15 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain16 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain17 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
+xrdrain18 VDD drain VSS sky130_fd_pr__res_high_po w=5.73 l=7.3
 xfollower drain gate source VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4 $ lvt for drain headroom at ss_cold, width for gain at 0.18 pF input
 
 * sink mirror

@@ -11,16 +11,21 @@ pin with a defined wake-up. It runs from one supply of 1.7 to 1.9 V over -40 to
                      |                     |                     |
              R1 to the replica      Cc -- Rph -- Mp (sinker)   Ld || Rdeq
                      |                           |               |
-                    M1 ------------ X ---------- M2 ------------ D -- follower -- Cout -- RFOUT
+                    M1 ------------ X ---------- M2 ------------ D -- push-pull follower -- Cout -- RFOUT
                      |
-                    Ls                    lna_bias: beta multiplier, VGS/R leg, PD inverter
+                    Ls                    lna_bias: beta multiplier, VGS/R leg, sinker clamp, PD inverter
 ```
 
 The sinker Mp is a PMOS whose gate is AC-coupled to the input device's gate
 and whose drain current is folded into the cascode node X. Its first-order
 current adds to that of M1, and it is biased where its third-order term has
-the opposite sign to M1's, so the two partly cancel. The gate, source and drain
-inductors are lumped models with a Q of 10, outside the drawn core.
+the opposite sign to M1's, so the two partly cancel. Its bias device shares
+Mp's common centroid, and a clamp in lna_bias holds that device's drain one
+NMOS gate-source voltage below VDD, as X is, so the sinker's current follows
+the core's over the corners. The gate, source and drain inductors are lumped
+models with a Q of 10, outside the drawn core. The output follower's drain
+resistor drives its current sink in antiphase, so the output stage works
+push-pull and the core, not the buffer, sets the IIP3.
 
 ## Blocks
 
@@ -29,10 +34,10 @@ inductors are lumped models with a Q of 10, outside the drawn core.
 | meisink | ip/meisink.spice | top level: Cin, Lg, Ls, Ld, core, bias, buffer |
 | lna_core | ip/lna_core.spice | the drawn core: cascode, sinker, replica mirror |
 | lna_cascode | ip/lna_cascode.spice | M1 (40 x 4 um), M2, Cex, Rdeq, cascode gate switch and decoupling |
-| lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its 1:8 bias diode, Cc, Rph, Rb, power-down pull-up |
+| lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its six-finger bias device, Cc, Rph, Rb |
 | lna_mirror | ip/lna_mirror.spice | 1:40 replica of M1, R1, power-down pull-down |
-| lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, PD inverter, output mirrors |
-| lna_buffer | ip/lna_buffer.spice | source follower with series gate resistor, 1:40 sink, output MIM |
+| lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, sinker bias clamp, PD inverter, output mirrors |
+| lna_buffer | ip/lna_buffer.spice | push-pull source follower: a 27 ohm drain resistor drives the 1:40 sink through 3 pF; output MIM |
 | ind_q10 | ip/ind_q10.spice | inductor with series loss for Q = 10 at 2.14 GHz |
 
 | port | direction | function |
@@ -47,39 +52,67 @@ inductors are lumped models with a Q of 10, outside the drawn core.
 
 Every figure below comes from one whole sign-off run of this revision,
 `signoff run signoff/meisink.toml` (the `make check` of CI, whose table is left
-in build/signoff/meisink/spec/table.md). All are from the schematic: lna_core
-is not drawn yet, so it is simulated with junction areas and estimated wire
-loads, and no figure comes from an extracted layout. The model rows are not
-measured, because the Verilog-A model is not built yet. Corners are tt
-(1.8 V, 27 C), ss_cold and ss_hot (1.7 V, res and MIM high), ff_hot and ff_cold
-(1.9 V, res and MIM low), at -40 and 85 C.
+in build/signoff/meisink/spec/table.md). lna_core is simulated from its
+extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
+carried outside it as named estimates. lna_bias and lna_buffer are simulated
+from their schematics with junction areas and estimated wire loads. The model
+rows are not measured, because the Verilog-A model is not built yet. Corners
+are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, res and MIM high), ff_hot and
+ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
 
-| row | limit | tt | worst | at |
-|---|---|---|---|---|
-| S21 lowest in band | at least 10 dB | 13.78 dB | 13.03 dB | ss_hot |
-| S21 window in band | at most 2 dB | 0.51 dB | 0.57 dB | ss_cold |
-| S11 highest in band | at most -6 dB | -9.51 dB | -8.00 dB | ff_hot |
-| noise figure highest in band | at most 5.0 dB | 3.39 dB | 4.42 dB | ss_hot |
-| noise figure, stretch | at most 3.5 dB at tt | 3.39 dB | | |
-| supply power | at most 34 mW at tt | 26.41 mW | | |
-| supply current with PD high | at most 10 uA | 0.085 uA | 0.436 uA | ff_hot |
-| wake-up to 1% of the core current | at most 1 us | 0.426 us | 0.665 us | ss_cold |
-| gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 14.18 dB | 13.48 dB | ss_hot |
-| Rollett K, 0.1 to 10 GHz | above 1 | 122 | 100 | ff_cold |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.943 | 0.954 | ff_cold |
-| reference current after supply ramps | at least 5 uA | 24.0 uA | 17.4 uA | ss_cold |
-| S21 lowest, 20 mismatch samples | at least 10 dB | | 13.46 dB | tt |
-| supply power, 20 mismatch samples | at most 34 mW | | 27.83 mW | tt |
-| IIP3, model, in band | at least -8 dBm | not measured | | |
-| IIP3, model, stretch | at least -5 dBm at tt | not measured | | |
-| model against transistors | within 1.5 dB | not measured | | |
+| row | limit | tt | worst | at | source |
+|---|---|---|---|---|---|
+| S21 lowest in band | at least 10 dB | 14.87 dB | 14.46 dB | ss_hot | extracted core |
+| S21 window in band | at most 2 dB | 0.55 dB | 0.56 dB | ff_cold | extracted core |
+| S11 highest in band | at most -6 dB | -8.06 dB | -6.99 dB | ff_hot | extracted core |
+| noise figure highest in band | at most 5.0 dB | 3.36 dB | 4.37 dB | ss_hot | extracted core |
+| noise figure, stretch | at most 3.5 dB at tt | 3.36 dB | | | extracted core |
+| supply power | at most 34 mW at tt | 27.62 mW | | | extracted core |
+| supply current with PD high | at most 10 uA | 0.081 uA | 0.839 uA | ff_hot | extracted core |
+| wake-up to 1% of the core current | at most 1 us | 0.536 us | 0.749 us | ss_cold | extracted core |
+| gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 15.31 dB | 14.89 dB | ss_hot | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 66.8 | 55.1 | ff_cold | extracted core |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.969 | 0.974 | ff_cold | extracted core |
+| reference current after supply ramps | at least 5 uA | 23.9 uA | 17.3 uA | ss_cold | schematic (lna_bias) |
+| S21 lowest, 20 mismatch samples | at least 10 dB | | MISMATCH_S21 | tt | extracted core |
+| supply power, 20 mismatch samples | at most 34 mW | | MISMATCH_POWER | tt | extracted core |
+| IIP3, model, in band | at least -8 dBm | not measured | | | model |
+| IIP3, model, stretch | at least -5 dBm at tt | not measured | | | model |
+| model against transistors | within 1.5 dB | not measured | | | model |
 
-The project adds two rows of its own. A transistor two-tone 5 MHz either side
-of 2.14 GHz gives an IIP3 of -0.35 dBm at tt and -1.84 dBm at ss_hot (at least
--8 dBm), and the buffer carries 6.24 mA at tt and 5.37 mA at ss_hot after a
-power-down and wake-up (at least 5 mA). Without the sinker's bias the same
-two-tone gives -0.81 dBm at tt, so the sinker adds about 0.5 dB there. The
-output follower limits the IIP3, which is why the sinker's share is small.
+The project adds rows of its own, all on the extracted core. A transistor
+two-tone 5 MHz either side of 2.14 GHz gives an IIP3 at RFOUT of +3.43 dBm at
+tt and +2.30 dBm at ss_hot, its worst (rows: at least +2 dBm at tt, 0 dBm at
+every corner), and MISMATCH_IIP3 in the worst of 20 mismatch samples at tt.
+The buffer carries 6.96 mA at tt and 5.62 mA at ss_hot after a power-down and
+wake-up (at least 5 mA). lna_core alone, fed an ideal IBN of 210 uA, draws
+6.85 to 7.97 mA (signoff/lna_core.toml, at least 6 and at most 8 mA).
+
+The sinker's effect is the IIP3 with its bias on, less with it off:
+
+| corner | IIP3 at D, on | at D, off | gain at D | IIP3 at RFOUT, on | at RFOUT, off | gain at RFOUT | sinker current |
+|---|---|---|---|---|---|---|---|
+| tt | +6.57 dBm | +4.36 dBm | 2.21 dB | +3.43 dBm | +2.29 dBm | 1.14 dB | 322 uA |
+| ss_cold | +5.10 | +2.13 | 2.97 | +2.87 | +0.88 | 1.99 | 204 |
+| ss_hot | +5.72 | +3.80 | 1.92 | +2.30 | +1.43 | 0.87 | 300 |
+| ff_hot | +8.16 | +6.48 | 1.69 | +3.48 | +3.09 | 0.39 | 529 |
+| ff_cold | +5.94 | +4.61 | 1.33 | +3.69 | +2.70 | 1.00 | 355 |
+
+The project's targets for the sinker's gain, 3 dB at D and 2 dB at RFOUT at
+every corner, were missed by three recorded designs of its bias (see
+doc/failures.rst). They stay as stretch rows of the project's own, printed in
+every run and listed in signoff/pending.
+
+## Layout
+
+lna_core is drawn by layout/draw_core.py with klayout.db: M1 in two halves
+about its 1:40 replica with dummies, Mp and its bias device in a second common
+centroid, M2, the switches, the resistors and the MIM capacitors, with ports
+labelled on metal. The run is DRC clean in KLayout and Magic and matches its
+schematic in netgen. It covers 11943 um2 and its wiring adds 1027 fF
+(signoff/lna_core.toml). doc/lna_core_layout.png is drawn from the GDS by
+layout/plot_core.py (`make plots`). The GDS is built into build/ and never
+committed.
 
 ## Setting up
 
@@ -89,14 +122,20 @@ The project needs the machine's own tools and three Python packages:
 |---|---|
 | signoff | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
+| Magic, netgen, KLayout | DRC, LVS and extraction of lna_core, run by signoff |
+| a Python with the klayout module ($PYTHON_EXE) | layout/draw_core.py and layout/plot_core.py |
 | the SKY130 PDK under $PDK_ROOT | device models |
 | Python 3 with numpy, scikit-rf and pytest | measurement scripts and their tests (requirements.txt) |
 
     make typical    # every bench at the typical corner, with its figures
     make check      # build, unit tests, the pending list and the whole sign-off run
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner. CI runs
-`.ci/run`, which installs the Python packages in build/venv and calls
+Every target first makes build/venv from requirements.txt when it is missing
+or older, and runs with it, so these two commands need nothing else on a
+machine that has the tools above. `make sim BENCH=wake CORNER=ss_cold` runs one
+bench at one corner, and `make crossings` (outside CI, about 15 minutes) runs
+every bench at the crossings of the supply, temperature and passive ranges and
+rewrites doc/crossings.rst. CI runs `.ci/run`, which checks the tools and calls
 `make check`. A SIGNOFF OPEN verdict means that everything that fails is on
 the list in signoff/pending; CI prints that list.
 
@@ -109,4 +148,5 @@ the list in signoff/pending; CI prints that list.
 | meisink/ | measurement package (`python3 -m meisink`), see meisink/README.md |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | unit tests; cases/ holds the decks the tests write, faults/ the planted-bug patches |
-| doc/ | design review and design failures |
+| layout/ | the drawing script of lna_core and its plot |
+| doc/ | design review, design failures, the crossings report (generated by doc/crossings.py) and the layout plot |
