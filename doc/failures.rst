@@ -259,3 +259,52 @@ now give these margins:
    * - ss_hot, resistors low
      - 0.576 V, 0.072 V
      - 0.571 V, 0.358 V
+
+Extracted core against the schematic
+------------------------------------
+
+With the final design (Lg 5.6 nH and Cex 15 um square, set for the extracted
+core), the same benches were run with lna_core from its schematic and from its
+extraction, with lna_bias and lna_buffer from their schematics in both
+(``signoff sim`` with and without ``--schematic``, sp, noise and stab at the
+five corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted core
+     - move
+   * - S21 lowest, dB
+     - 15.12 (ss_hot) to 16.03 (ff_cold)
+     - 14.46 to 15.39
+     - -0.64 to -0.71
+   * - S21 window, dB
+     - 0.25 to 0.29
+     - 0.53 to 0.56
+     - +0.24 to +0.30
+   * - S11 highest, dB
+     - -6.04 (ff_hot) to -8.12 (ss_cold)
+     - -6.99 (ff_hot) to -8.87 (ss_cold)
+     - -0.75 to -0.99
+   * - noise figure highest, dB
+     - 3.02 (tt), 3.88 (ss_hot)
+     - 3.36 (tt), 4.37 (ss_hot)
+     - +0.21 to +0.49
+   * - K lowest
+     - 61.7 (ff_cold) to 83.4
+     - 55.1 (ff_cold) to 75.0
+     - -5.9 to -9.0
+   * - \|Delta\| highest
+     - 0.961 to 0.973
+     - 0.961 to 0.974
+     - +0.001
+
+The extraction adds about 100 fF that loads G, on the sinker's gate side and
+between G and S (see above), and about 190 fF on X. The first lowers the input
+resonance, so the match moves down in the band: S11 improves at its upper
+edge, where the schematic with the same Lg and Cex is tuned high, and the
+noise figure and S21 fall at 2.4 GHz, which also widens the S21 window. The
+capacitance on X shunts part of M1's current away from M2 near 2.4 GHz. K
+falls with the gain and |Delta| barely moves. Every figure keeps its row.

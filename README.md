@@ -74,8 +74,8 @@ ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
 | Rollett K, 0.1 to 10 GHz | above 1 | 66.8 | 55.1 | ff_cold | extracted core |
 | \|Delta\|, 0.1 to 10 GHz | below 1 | 0.969 | 0.974 | ff_cold | extracted core |
 | reference current after supply ramps | at least 5 uA | 23.9 uA | 17.3 uA | ss_cold | schematic (lna_bias) |
-| S21 lowest, 20 mismatch samples | at least 10 dB | | MISMATCH_S21 | tt | extracted core |
-| supply power, 20 mismatch samples | at most 34 mW | | MISMATCH_POWER | tt | extracted core |
+| S21 lowest, 20 mismatch samples | at least 10 dB | | 14.65 dB | tt | extracted core |
+| supply power, 20 mismatch samples | at most 34 mW | | 29.07 mW | tt | extracted core |
 | IIP3, model, in band | at least -8 dBm | not measured | | | model |
 | IIP3, model, stretch | at least -5 dBm at tt | not measured | | | model |
 | model against transistors | within 1.5 dB | not measured | | | model |
@@ -83,7 +83,8 @@ ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
 The project adds rows of its own, all on the extracted core. A transistor
 two-tone 5 MHz either side of 2.14 GHz gives an IIP3 at RFOUT of +3.43 dBm at
 tt and +2.30 dBm at ss_hot, its worst (rows: at least +2 dBm at tt, 0 dBm at
-every corner), and MISMATCH_IIP3 in the worst of 20 mismatch samples at tt.
+every corner), and +2.82 dBm in the worst of 20 mismatch samples at tt, where the sinker
+current spreads from 303 to 345 uA (sigma 12 uA).
 The buffer carries 6.96 mA at tt and 5.62 mA at ss_hot after a power-down and
 wake-up (at least 5 mA). lna_core alone, fed an ideal IBN of 210 uA, draws
 6.85 to 7.97 mA (signoff/lna_core.toml, at least 6 and at most 8 mA).
