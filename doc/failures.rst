@@ -267,7 +267,7 @@ With the final design (Lg 5.6 nH and Cex 15 um square, set for the extracted
 core), the same benches were run with lna_core from its schematic and from its
 extraction, with lna_bias and lna_buffer from their schematics in both
 (``signoff sim`` with and without ``--schematic``, sp, noise and stab at the
-five corners):
+five corners, on revision ee6f1ba, whose circuits are unchanged since):
 
 .. list-table::
    :header-rows: 1

@@ -50,9 +50,10 @@ push-pull and the core, not the buffer, sets the IIP3.
 
 ## Results
 
-Every figure below comes from one whole sign-off run of this revision,
-`signoff run signoff/meisink.toml` (the `make check` of CI, whose table is left
-in build/signoff/meisink/spec/table.md). lna_core is simulated from its
+Every figure below comes from one whole sign-off run,
+`signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
+of revision 0ae6e7d, whose table is left in build/signoff/meisink/spec/table.md.
+Later revisions up to this one change documents and the layout plot only. lna_core is simulated from its
 extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
 carried outside it as named estimates. lna_bias and lna_buffer are simulated
 from their schematics with junction areas and estimated wire loads. The model
