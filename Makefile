@@ -3,8 +3,9 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp
 CORNER ?= tt
-BENCHES := sp noise stab power pd wake startup tone twotone
+BENCHES := sp noise stab power pd wake startup tone twotone sinker model
 GDS := build/gds/lna_core.gds
+OSDI := build/model/meisink.osdi
 
 # the drawing runs under a Python that carries the klayout module, not the venv's
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
@@ -13,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 # scripts find scikit-rf on a fresh machine as well as in CI
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build layout plots test signoff check pending sim typical crossings clean
+.PHONY: all build layout model plots test signoff check pending sim typical crossings clean
 
 all: build
 
@@ -22,11 +23,17 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(VENV)/installed layout
+build: $(VENV)/installed layout model
 	$(PYTHON) -m compileall -q meisink
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 layout: $(GDS)
+
+model: $(OSDI)
+
+$(OSDI): model/meisink.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(GDS): layout/draw_core.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "$(KLAYOUT_PYTHON) has no klayout module"; exit 1; }

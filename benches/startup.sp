@@ -21,7 +21,7 @@ CMIXERSLOW rfout_slow 0 150f
 XSLOW rfin_slow rfout_slow pd vdd_slow 0 meisink
 
 .control
-save @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(vdd_fast) v(vdd_slow) @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 tran 10n 110u 0 50n uic
 meas tran iref_fast_a avg @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=105u to=110u
 meas tran iref_slow_a avg @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=105u to=110u
@@ -29,5 +29,8 @@ let iref_fast_ua = abs(iref_fast_a)*1e6
 let iref_slow_ua = abs(iref_slow_a)*1e6
 let iref_ua = min(iref_fast_ua, iref_slow_ua)
 print iref_fast_ua iref_slow_ua iref_ua
+
+* for the datasheet's start-up plot
+write startup.raw v(vdd_fast) v(vdd_slow) @m.xfast.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

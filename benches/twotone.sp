@@ -17,9 +17,6 @@ RSRC src2 rfin 50
 RLOAD rfout 0 50
 CMIXER rfout 0 150f
 
-* sinker bias off: its diode tied to vdd through 1 ohm
-RSINKEROFF vdd xdut.ibp 1e12
-
 XDUT rfin rfout pd vdd 0 meisink
 
 .control
@@ -39,12 +36,5 @@ reset
 tran 8p 220n 20n 8p
 linearize v(rfout) v(xdut.d)
 write twotone_hi.raw v(rfout) v(xdut.d)
-
-alterparam pin = -30
-reset
-alter RSINKEROFF 1
-tran 8p 220n 20n 8p
-linearize v(rfout) v(xdut.d)
-write twotone_nosinker.raw v(rfout) v(xdut.d)
 .endc
 .end

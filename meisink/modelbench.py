@@ -1,0 +1,360 @@
+"""Model bench: fit the Verilog-A model at one corner, sweep it, compare it with the transistors.
+
+Run by signoff as a command bench, from the project's root, with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. Prints 'name = value' lines.
+"""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, tones, wake
+from .errors import MeasurementError
+from .noise import noise_figure_db
+from .rawfile import read_raw
+
+DECKS = Path("benches/model")
+OSDI = Path("build/model/meisink.osdi")
+TOP = Path("ip/meisink.spice")
+CELL_FILES = ("lna_core.spice", "lna_bias.spice", "lna_buffer.spice")
+
+F1, F2 = 2.135e9, 2.145e9
+LEVELS = (-30.0, -25.0)
+SWEEP_FREQUENCIES = (1.9e9, 2.0e9, 2.1e9, 2.14e9, 2.2e9, 2.3e9, 2.4e9)
+COMPRESSION_LEVELS = tuple(range(-24, 8, 2))
+COMPRESSION_GRID = 20e6
+LOAD = 50.0
+MIXER = 150e-15
+DRAIN_INDUCTOR = 8e-9
+OUTPUT_CAPACITOR = 10e-12
+TAIL = 0.5e-6
+SIMULATION_TIMEOUT = 1800
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def _link(source, target):
+    source, target = Path(source).resolve(), Path(target)
+    if target.exists() or target.is_symlink():
+        if target.resolve() == source:
+            return
+        target.unlink()
+    target.symlink_to(source)
+
+
+def top_level(root):
+    """meisink's top level without the cells that signoff's netlist carries."""
+    lines = []
+    for line in (root / TOP).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and match.group(1) in CELL_FILES:
+            continue
+        if match:
+            line = f".include {(root / TOP.parent / match.group(1)).resolve()}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def prepare(root, run):
+    osdi = root / OSDI
+    if not osdi.is_file():
+        raise MeasurementError(f"{OSDI} is missing; make builds it from model/meisink.va")
+    _link(_environment("SIGNOFF_HEADER"), run / "header.spice")
+    _link(_environment("SIGNOFF_NETLIST"), run / "cells.spice")
+    _link(osdi, run / "meisink.osdi")
+    (run / "top.spice").write_text(top_level(root))
+    (run / ".spiceinit").write_text(
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+    )
+    for deck in sorted((root / DECKS).glob("*.sp")):
+        shutil.copyfile(deck, run / deck.name)
+    vdd = float(_environment("SIGNOFF_VDD"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    (run / "corner.spice").write_text(f".param vdd={vdd:g}\n.temp {temp:g}\n")
+    return vdd
+
+
+def simulate(run, deck, outputs):
+    """Run one deck in batch mode; fail unless it exits cleanly and writes every output."""
+    for name in outputs:
+        (run / name).unlink(missing_ok=True)
+    log = run / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
+                timeout=SIMULATION_TIMEOUT,
+            )
+        except FileNotFoundError:
+            raise MeasurementError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{deck} ran past {SIMULATION_TIMEOUT} s") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasurementError(f"{deck} failed (exit {result.returncode}), see {log.name}")
+    missing = [name for name in outputs if not (run / name).is_file()]
+    if missing:
+        raise MeasurementError(f"{deck} wrote no {', '.join(missing)}, see {log.name}")
+    return text
+
+
+def simulate_all(run, jobs):
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(simulate, run, deck, outputs) for deck, outputs in jobs]
+        return [future.result() for future in futures]
+
+
+def printed(text, name):
+    """Value that ngspice printed as 'name = value'."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not values:
+        raise MeasurementError(f"ngspice printed no {name}")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise MeasurementError(f"ngspice printed {name} = {values[-1]!r}, not a number") from None
+
+
+def _vector(plot, name):
+    vector = plot.vector(name)
+    if vector is None:
+        raise MeasurementError(f"{plot.path} holds no {name}")
+    return np.asarray(vector)
+
+
+def _record(run, name, vector):
+    plot = read_raw(run / name)
+    return np.real(_vector(plot, "time")), np.real(_vector(plot, vector))
+
+
+def _two_tone(run, name, vector, pin, f1=F1, f2=F2):
+    time, signal = _record(run, name, vector)
+    try:
+        return tones.two_tone(time, signal, f1, f2, pin, LOAD)
+    except MeasurementError as exc:
+        raise MeasurementError(f"{name}: {exc}") from None
+
+
+def _checked_pair(run, names, vector, f1=F1, f2=F2):
+    lower, upper = (_two_tone(run, name, vector, pin, f1, f2) for name, pin in zip(names, LEVELS))
+    try:
+        tones.check_slopes(lower, upper)
+    except MeasurementError as exc:
+        raise MeasurementError(f"{names[0]} and {names[1]} at {vector}: {exc}") from None
+    return lower, upper
+
+
+def _load_impedance(frequency):
+    return 1 / (1 / LOAD + 2j * np.pi * np.asarray(frequency) * MIXER)
+
+
+def fit_small_signal(run):
+    plot = read_raw(run / "transistor_ac.raw")
+    frequency = np.real(_vector(plot, "frequency"))
+    vin = _vector(plot, "v(rfin)")
+    drain = _vector(plot, "v(xdut.d)")
+    output = _vector(plot, "v(rfout)")
+    # the source is 1 V behind 50 ohm, and ngspice's source current flows into its + node
+    current = -_vector(plot, "i(vsrc)")
+    network = fit.fit_input_network(frequency, vin / current)
+    core = fit.fit_core(frequency, drain, network, DRAIN_INDUCTOR)
+    follower = fit.fit_follower(frequency, output / drain, _load_impedance(frequency), OUTPUT_CAPACITOR)
+
+    noise_plot = read_raw(run / "transistor_noise.raw")
+    noise_frequency = np.real(_vector(noise_plot, "frequency"))
+    nf_db = noise_figure_db(_vector(noise_plot, "inoise_spectrum"))
+    noise = fit.fit_noise(noise_frequency, nf_db, network, core["gm"])
+    reference = {"frequency": frequency, "zin": vin / current, "gain": output, "nf_db": nf_db}
+    return network, core, follower, noise, reference
+
+
+def fit_core_cubic(run, network, core):
+    """c3 from the two-tone records at the drain, averaged over both levels."""
+    estimates = []
+    for name, pin in zip(("transistor_lo.raw", "transistor_hi.raw"), LEVELS):
+        record = _two_tone(run, name, "v(xdut.d)", pin)
+        gain = fit.drain_gain([F1, F2, 2 * F1 - F2, 2 * F2 - F1], network | core)
+        amplitudes = record.amplitudes
+        control = -amplitudes[:2] / gain[:2]
+        estimates.append(fit.cubic_coefficient(control, amplitudes[2:], -gain[2:]))
+    return float(np.mean([value for value, _ in estimates])), estimates
+
+
+def fit_follower_cubic(run, follower):
+    estimates = []
+    frequencies = [F1, F2, 2 * F1 - F2, 2 * F2 - F1]
+    transfer = fit.output_transfer(frequencies, follower, _load_impedance(frequencies))
+    for name, pin in zip(("follower_lo.raw", "follower_hi.raw"), (0.0, 5.0)):
+        time, drive = _record(run, name, "v(in)")
+        _, output = _record(run, name, "v(out)")
+        inputs = tones.tone_amplitudes(time, drive, frequencies)
+        outputs = tones.tone_amplitudes(time, output, frequencies)
+        products = outputs[2:] - transfer[2:] * inputs[2:]
+        estimates.append(fit.cubic_coefficient(inputs[:2], products, transfer[2:]))
+    return float(np.mean([value for value, _ in estimates])), estimates
+
+
+def fit_wake_and_supply(run):
+    plot = read_raw(run / "transistor_wake.raw")
+    time = np.real(_vector(plot, "time"))
+    pd = np.real(_vector(plot, "v(pd)"))
+    supply = -np.real(_vector(plot, "i(vdd)"))
+    core = np.abs(np.real(_vector(plot, "i(l.xdut.xld.l1)")))
+    edges = wake.wake_edges(time, pd)
+    final = wake.time_mean(time, core, time[-1] - TAIL, time[-1])
+    settle = wake.settling_time(time, core, edges.second_wake, final)
+    supply_figures = {
+        "ion": wake.time_mean(time, supply, time[-1] - TAIL, time[-1]),
+        "ipd": max(wake.time_mean(time, supply, edges.second_wake - TAIL, edges.second_wake), 0.0),
+    }
+    return fit.fit_wake(settle), supply_figures, settle
+
+
+def model_card(parameters):
+    listing = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f".model meisink_fitted meisink {listing}\n"
+
+
+def model_figures(run, transistor_iip3, reference):
+    figures = {}
+    iip3 = []
+    for index, center in enumerate(SWEEP_FREQUENCIES):
+        names = [f"model_twotone_{index}_{level:g}.raw" for level in LEVELS]
+        lower, _ = _checked_pair(run, names, "v(rfout)", center - 5e6, center + 5e6)
+        iip3.append(lower.iip3_dbm)
+    figures["iip3_min_dbm"] = min(iip3)
+    model_iip3 = iip3[SWEEP_FREQUENCIES.index(2.14e9)]
+    figures["iip3_2140_dbm"] = model_iip3
+    figures["transistor_iip3_dbm"] = transistor_iip3
+    figures["iip3_error_db"] = abs(model_iip3 - transistor_iip3)
+
+    compression = []
+    for index, center in enumerate(SWEEP_FREQUENCIES):
+        gains = []
+        for level in COMPRESSION_LEVELS:
+            time, signal = _record(run, f"model_tone_{index}_{level:g}.raw", "v(rfout)")
+            gains.append(tones.tone_gain_db(time, signal, center, level, LOAD, COMPRESSION_GRID))
+        compression.append(fit.compression_point(COMPRESSION_LEVELS, gains))
+    figures["p1db_min_dbm"] = min(compression)
+
+    plot = read_raw(run / "model_ac.raw")
+    frequency = np.real(_vector(plot, "frequency"))
+    current = -_vector(plot, "i(vsrc)")
+    zin = _vector(plot, "v(rfin)") / current
+    s11 = 20 * np.log10(np.abs((zin - LOAD) / (zin + LOAD)))
+    s11_transistor = 20 * np.log10(np.abs((reference["zin"] - LOAD) / (reference["zin"] + LOAD)))
+    gain = 20 * np.log10(np.abs(_vector(plot, "v(rfout)")))
+    gain_transistor = 20 * np.log10(np.abs(reference["gain"]))
+    if frequency.shape != reference["frequency"].shape or not np.allclose(frequency, reference["frequency"]):
+        raise MeasurementError("model and transistor ac sweeps differ in frequency")
+    figures["s11_error_db"] = float(np.max(np.abs(s11 - s11_transistor)))
+    figures["gain_error_db"] = float(np.max(np.abs(gain - gain_transistor)))
+
+    noise_plot = read_raw(run / "model_noise.raw")
+    nf_model = noise_figure_db(_vector(noise_plot, "inoise_spectrum"))
+    figures["nf_error_db"] = float(np.max(np.abs(nf_model - reference["nf_db"])))
+
+    wake_plot = read_raw(run / "model_wake.raw")
+    time = np.real(_vector(wake_plot, "time"))
+    pd = np.real(_vector(wake_plot, "v(pd)"))
+    supply = -np.real(_vector(wake_plot, "i(vdd)"))
+    falling = wake.crossings(time, pd, pd.max() / 2, rising=False)
+    if falling.size != 1:
+        raise MeasurementError(f"model_wake.raw: PD falls {falling.size} times, once is expected")
+    final = wake.time_mean(time, supply, time[-1] - TAIL, time[-1])
+    figures["wake_us"] = wake.settling_time(time, supply, falling[0], final) * 1e6
+    return figures, iip3, compression
+
+
+def transistor_runs(run):
+    texts = simulate_all(run, [
+        ("transistor_twotone.sp", ["transistor_lo.raw", "transistor_hi.raw"]),
+        ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw"]),
+        ("transistor_wake.sp", ["transistor_wake.raw"]),
+    ])
+    follower_run(run, texts[0])
+
+
+def follower_run(run, text):
+    """The output stage alone, driven at the drain's bias and tone amplitude of the whole run."""
+    drain_v = printed(text, "drain_v")
+    _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(xdut.d)")
+    drain_tones = _two_tone(run, "transistor_lo.raw", "v(xdut.d)", LEVELS[0]).amplitudes[:2]
+    (run / "follower_drive.spice").write_text(
+        f".param drain_v={drain_v:.6g}\n.param vtone_lo={np.mean(np.abs(drain_tones)):.6g}\n"
+    )
+    simulate(run, "follower_twotone.sp", ["follower_lo.raw", "follower_hi.raw"])
+
+
+def fit_model(run):
+    text = (run / "transistor_twotone.log").read_text(errors="replace")
+    network, core, follower, noise, reference = fit_small_signal(run)
+    c3, core_estimates = fit_core_cubic(run, network, core)
+    b3, follower_estimates = fit_follower_cubic(run, follower)
+    envelope, supply, settle = fit_wake_and_supply(run)
+    parameters = dict(network)
+    parameters |= core | {"c3": c3, "icore": abs(printed(text, "core_ma")) * 1e-3}
+    sink = abs(printed(text, "sink_ma")) * 1e-3
+    parameters |= follower | {"b3": b3, "vclip": sink * (follower["rout"] + LOAD)}
+    parameters |= noise | supply | envelope
+    parameters = {name: float(value) for name, value in parameters.items()}
+    (run / "model_card.spice").write_text(model_card(parameters))
+    (run / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    notes = {
+        "transistor_wake_us": settle * 1e6,
+        "c3_angle_deg": float(np.mean([angle for _, angle in core_estimates])),
+        "b3_angle_deg": float(np.mean([angle for _, angle in follower_estimates])),
+    }
+    return reference, notes
+
+
+def model_runs(run):
+    simulate_all(run, [
+        ("model_ac.sp", ["model_ac.raw", "model_noise.raw"]),
+        ("model_twotone.sp", [f"model_twotone_{index}_{level:g}.raw"
+                              for index in range(len(SWEEP_FREQUENCIES)) for level in LEVELS]),
+        ("model_compression.sp", [f"model_tone_{index}_{level:g}.raw"
+                                  for index in range(len(SWEEP_FREQUENCIES)) for level in COMPRESSION_LEVELS]),
+        ("model_wake.sp", ["model_wake.raw"]),
+    ])
+
+
+def run_bench(root, run):
+    prepare(root, run)
+    transistor_runs(run)
+    reference, notes = fit_model(run)
+    model_runs(run)
+    transistor, _ = _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(rfout)")
+    figures, iip3, compression = model_figures(run, transistor.iip3_dbm, reference)
+    figures |= notes
+    sweep = {"frequency": list(SWEEP_FREQUENCIES), "iip3_dbm": iip3, "p1db_dbm": compression}
+    (run / "model_sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")
+    return figures
+
+
+def main():
+    try:
+        run = Path(_environment("SIGNOFF_DIR"))
+        figures = run_bench(Path.cwd(), run)
+    except (MeasurementError, OSError) as exc:
+        print(f"model bench: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module meisink(RFIN, RFOUT, PD, VDD, VSS);
+    inout RFIN, RFOUT, PD, VDD, VSS;
+    electrical RFIN, RFOUT, PD, VDD, VSS;
+    electrical input_mid, control, drain, drain_return, follower, follower_mid;
+    electrical wake_first, wake;
+
+    // input network, series r, l and c
+    parameter real rin = 50 from (0:inf);
+    parameter real lin = 5n from (0:inf);
+    parameter real cin = 1p from (0:inf);
+
+    // core: gm (1 + c3 v^2) of the control voltage into a parallel tank
+    parameter real gm = 50m from [0:inf);
+    parameter real c3 = 0;
+    parameter real icore = 7m from (0:inf);
+    parameter real rd = 300 from (0:inf);
+    parameter real ld = 8n from (0:inf);
+    parameter real cd = 0.5p from (0:inf);
+
+    // follower: af (1 + b3 v^2) of the drain voltage, then rout and cout
+    parameter real af = 0.9;
+    parameter real b3 = 0;
+    parameter real vclip = 0.3 from (0:inf);
+    parameter real rout = 20 from (0:inf);
+    parameter real cout = 10p from (0:inf);
+
+    // input-referred noise, V^2/Hz at the input and A^2/Hz at the drain
+    parameter real en2 = 0 from [0:inf);
+    parameter real in2 = 0 from [0:inf);
+
+    // supply current, running and powered down
+    parameter real ion = 15m from [0:inf);
+    parameter real ipd = 0 from [0:inf);
+
+    // wake-up envelope
+    parameter real tau = 100n from (0:inf);
+    parameter real vswing = 20m from (0:inf);
+
+    real run, envelope, vc, vd, core, drive;
+
+    // the clips are of sixteenth order, so they add nothing to the fitted cubics
+    // until the swing nears the limit
+    analog function real soft_clip;
+        input x, limit;
+        real x, limit;
+        soft_clip = x / pow(1 + pow(x / limit, 16), 0.0625);
+    endfunction
+
+    analog begin
+        // envelope: two first-order stages behind a smooth step of PD
+        run = 1 / (1 + exp((V(PD, VSS) - 0.5 * V(VDD, VSS)) / vswing));
+        I(wake_first) <+ tau * ddt(V(wake_first)) + V(wake_first) - run;
+        I(wake) <+ tau * ddt(V(wake)) + V(wake) - V(wake_first);
+        envelope = V(wake);
+
+        // input network; the resistance is the noiseless real part of the input
+        V(RFIN, input_mid) <+ rin * I(RFIN, input_mid) + white_noise(en2 * envelope * envelope, "input");
+        V(input_mid, control) <+ lin * ddt(I(input_mid, control));
+        I(control, VSS) <+ cin * ddt(V(control, VSS));
+
+        // core into the drain tank
+        vc = V(control, VSS);
+        core = envelope * soft_clip(gm * (vc + c3 * vc * vc * vc), icore);
+        I(drain, VSS) <+ core + V(drain, VSS) / rd + cd * ddt(V(drain, VSS));
+        I(drain, VSS) <+ white_noise(in2 * envelope * envelope, "drain");
+        V(drain, drain_return) <+ ld * ddt(I(drain, drain_return));
+        V(drain_return, VSS) <+ 0;
+
+        // follower, clipped at its sink current into the load
+        vd = V(drain, VSS);
+        drive = envelope * soft_clip(af * (vd + b3 * vd * vd * vd), vclip);
+        V(follower, VSS) <+ drive;
+        I(follower, follower_mid) <+ V(follower, follower_mid) / rout;
+        I(follower_mid, RFOUT) <+ cout * ddt(V(follower_mid, RFOUT));
+
+        // supply
+        I(VDD, VSS) <+ ipd + envelope * (ion - ipd);
+    end
+endmodule

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from meisink import MeasurementError
+from meisink import fit
+from meisink.tones import tone_amplitudes
+
+FREQUENCY = np.linspace(1.9e9, 2.4e9, 26)
+NETWORK = {"rin": 42.0, "lin": 7.3e-9, "cin": 0.71e-12}
+TANK = {"gm": 0.062, "rd": 310.0, "cd": 0.55e-12, "ld": 8e-9}
+FOLLOWER = {"af": 0.83, "rout": 21.0, "cout": 10e-12}
+LOAD = 1 / (1 / 50 + 2j * np.pi * FREQUENCY * 150e-15)
+
+
+def test_input_network_recovered():
+    zin = fit.input_impedance(FREQUENCY, NETWORK)
+    network = fit.fit_input_network(FREQUENCY, zin)
+    for name, value in NETWORK.items():
+        assert network[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_input_network_needs_a_capacitance():
+    zin = NETWORK["rin"] + 2j * np.pi * FREQUENCY * NETWORK["lin"]
+    zin = zin + 1j / (2 * np.pi * FREQUENCY * 1e-12)
+    with pytest.raises(MeasurementError, match="positive"):
+        fit.fit_input_network(FREQUENCY, zin)
+
+
+def test_core_recovered():
+    drain = -fit.drain_gain(FREQUENCY, TANK) * fit.control_transfer(FREQUENCY, NETWORK)
+    core = fit.fit_core(FREQUENCY, drain, NETWORK, TANK["ld"])
+    for name, value in TANK.items():
+        assert core[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_core_of_inverted_drain_fails():
+    # a drain in phase with the control voltage has no positive gm
+    drain = fit.drain_gain(FREQUENCY, TANK) * fit.control_transfer(FREQUENCY, NETWORK)
+    with pytest.raises(MeasurementError):
+        fit.fit_core(FREQUENCY, drain, NETWORK, TANK["ld"])
+
+
+def test_follower_recovered():
+    transfer = fit.output_transfer(FREQUENCY, FOLLOWER, LOAD)
+    follower = fit.fit_follower(FREQUENCY, transfer, LOAD, FOLLOWER["cout"])
+    for name, value in FOLLOWER.items():
+        assert follower[name] == pytest.approx(value, rel=1e-9)
+
+
+def _cubic_record(coefficient, transfer=0.7 * np.exp(0.4j), amplitude=0.05):
+    """Tones through y = T (x + c x^3) on a 5 MHz grid, sampled over one grid period."""
+    f1, f2 = 2.135e9, 2.145e9
+    time = np.arange(25001) * 8e-12
+    x = amplitude * np.cos(2 * np.pi * f1 * time + 0.3) + 1.1 * amplitude * np.cos(2 * np.pi * f2 * time - 0.2)
+    # a flat complex transfer at every tone: magnitude and a phase shift of each component
+    y_memoryless = x + coefficient * x**3
+    frequencies = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    inputs = tone_amplitudes(time, x, frequencies)
+    outputs = transfer * tone_amplitudes(time, y_memoryless, frequencies)
+    return inputs, outputs, transfer
+
+
+@pytest.mark.parametrize("coefficient", [2.5, -2.5, 0.8, -40.0])
+def test_cubic_recovered_with_its_sign(coefficient):
+    inputs, outputs, transfer = _cubic_record(coefficient)
+    value, angle = fit.cubic_coefficient(inputs[:2], outputs[2:], [transfer, transfer])
+    assert value == pytest.approx(coefficient, rel=1e-3)
+    assert abs(angle) < 0.1 or abs(abs(angle) - 180) < 0.1
+
+
+def test_cubic_without_products_fails():
+    inputs, outputs, transfer = _cubic_record(0.0)
+    with pytest.raises(MeasurementError, match="no IM3"):
+        fit.cubic_coefficient(inputs[:2], [0, 0], [transfer, transfer])
+
+
+def test_cubic_rejects_nan():
+    with pytest.raises(MeasurementError, match="NaN"):
+        fit.cubic_coefficient([1, np.nan], [1e-3, 1e-3], [1, 1])
+
+
+@pytest.mark.parametrize("en2, in2", [(2e-19, 3e-24), (5e-19, 0.0), (0.0, 8e-24)])
+def test_noise_recovered(en2, in2):
+    nf_db = fit.noise_figure_db(FREQUENCY, {"en2": en2, "in2": in2}, NETWORK, TANK["gm"])
+    noise = fit.fit_noise(FREQUENCY, nf_db, NETWORK, TANK["gm"])
+    assert noise["en2"] == pytest.approx(en2, rel=1e-6, abs=1e-24)
+    assert noise["in2"] == pytest.approx(in2, rel=1e-6, abs=1e-30)
+
+
+def test_noise_of_a_3_db_pad():
+    # F = 2 with all of it at the input: en2 equals the source's own 4 k T0 Rs
+    nf_db = np.full(FREQUENCY.size, 10 * np.log10(2))
+    noise = fit.fit_noise(FREQUENCY, nf_db, NETWORK, TANK["gm"])
+    assert noise["en2"] == pytest.approx(4 * 1.380649e-23 * 290 * 50, rel=1e-6)
+    assert noise["in2"] == pytest.approx(0, abs=1e-30)
+
+
+def test_wake_time_constant():
+    tau = fit.fit_wake(0.5e-6)["tau"]
+    x = 0.5e-6 / tau
+    # two equal poles have 1% left at the settling time
+    assert (1 + x) * np.exp(-x) == pytest.approx(0.01, rel=1e-5)
+
+
+@pytest.mark.parametrize("settle", [0.0, -1e-7, np.nan])
+def test_wake_rejects_a_bad_time(settle):
+    with pytest.raises(MeasurementError):
+        fit.fit_wake(settle)
+
+
+def _compressed_gain(pin, p1db=-12.0):
+    # a cubic whose gain falls 1 dB at p1db: 1 - k a^2 = 10^(-1/20)
+    power = 10 ** (np.asarray(pin) / 10)
+    k = (1 - 10 ** (-1 / 20)) / 10 ** (p1db / 10)
+    return 15 + 20 * np.log10(1 - k * power)
+
+
+def test_compression_point_in_either_order():
+    pin = np.arange(-30.0, -6.0, 1.0)
+    gain = _compressed_gain(pin)
+    forward = fit.compression_point(pin, gain)
+    backward = fit.compression_point(pin[::-1], gain[::-1])
+    assert forward == pytest.approx(-12.0, abs=0.1)
+    assert backward == forward
+
+
+def test_compression_point_shifts_with_the_curve():
+    pin = np.arange(-30.0, 0.0, 1.0)
+    assert fit.compression_point(pin, _compressed_gain(pin, -6.0)) == pytest.approx(-6.0, abs=0.1)
+
+
+def test_compression_point_needs_a_drop():
+    pin = np.arange(-30.0, -20.0, 1.0)
+    with pytest.raises(MeasurementError, match="falls by"):
+        fit.compression_point(pin, _compressed_gain(pin))
+
+
+@pytest.mark.parametrize("call", [
+    lambda: fit.fit_input_network([], []),
+    lambda: fit.fit_input_network(FREQUENCY[:2], fit.input_impedance(FREQUENCY[:2], NETWORK)),
+    lambda: fit.fit_input_network(FREQUENCY, fit.input_impedance(FREQUENCY, NETWORK)[:-1]),
+    lambda: fit.fit_core(FREQUENCY, np.full(FREQUENCY.size, np.nan), NETWORK, 8e-9),
+    lambda: fit.fit_follower(FREQUENCY, np.zeros(5), LOAD, 10e-12),
+    lambda: fit.fit_noise(FREQUENCY, ["3.1"] * 3, NETWORK, 0.06),
+    lambda: fit.compression_point([-30], [15]),
+])
+def test_missing_truncated_or_garbled_input_fails(call):
+    with pytest.raises(MeasurementError):
+        call()
