@@ -134,28 +134,34 @@ def output_transfer(frequency, follower, zload):
     return follower["af"] * zload / (zload + follower["rout"] + coupling)
 
 
-def fit_follower(frequency, transfer, zload, cout):
-    """af and rout from the output voltage per volt of drain, into zload through cout."""
+def fit_follower(frequency, transfer, zload, cout, zout):
+    """af and rout from the output voltage per volt of drain into zload through cout.
+
+    zout is the output impedance, which sets rout; the transfer alone
+    gives only af / (rout + zload).
+    """
     frequency = _frequency(frequency)
     transfer = _complex("output transfer", transfer, frequency)
+    zout = _complex("output impedance", zout, frequency)
     zload = np.broadcast_to(np.asarray(zload, dtype=complex), frequency.shape)
     if not cout > 0:
         raise MeasurementError(f"output capacitance must be positive, not {cout:g}")
     coupling = 1 / (2j * np.pi * frequency * cout)
-    gain, resistance = _solve((zload, -transfer), transfer * (zload + coupling))
-    return _positive({"af": float(gain), "rout": float(resistance), "cout": float(cout)})
+    resistance = float(np.mean(zout.real))
+    (gain,) = _solve((zload,), transfer * (zload + resistance + coupling))
+    return _positive({"af": float(gain), "rout": resistance, "cout": float(cout)})
 
 
 # cubic terms
 
 def cubic_coefficient(inputs, products, transfers):
-    """c of y = T (x + c x^3) from the two tones x and the IM3 products of y.
+    """Complex c of y = T (x + c x^3) from the two tones x and the IM3 products of y.
 
     inputs are the complex amplitudes of the tones at f1 and f2 where the
     cubic acts, products those of the output at 2f1-f2 and 2f2-f1 (less
     any product that the input already carried), and transfers T at those
-    two frequencies. Returns c, signed by the real part of its mean over
-    both products, and the angle (degrees) of that mean.
+    two frequencies. c is the mean over both products; its angle is the
+    phase of the products against that of a memoryless cubic.
     """
     first, second = (complex(value) for value in _finite("tone amplitudes", inputs))
     lower, upper = (complex(value) for value in _finite("IM3 amplitudes", products))
@@ -171,8 +177,24 @@ def cubic_coefficient(inputs, products, transfers):
     mean = (estimates[0] + estimates[1]) / 2
     if mean == 0:
         raise MeasurementError("no IM3 product in the record")
-    sign = 1.0 if mean.real >= 0 else -1.0
-    return sign * abs(mean), float(np.degrees(np.angle(mean)))
+    return complex(mean)
+
+
+def all_pass_cubic(coefficient, frequency):
+    """Real c and all-pass time constant with the products of the complex coefficient at frequency.
+
+    The cubic acts on x through (1 - s t) / (1 + s t), whose phase runs
+    from 0 to -180 degrees, and a negative c adds the other half turn.
+    """
+    coefficient = complex(coefficient)
+    if coefficient == 0 or not np.isfinite(coefficient):
+        raise MeasurementError(f"cubic coefficient {coefficient} has no phase")
+    if not frequency > 0:
+        raise MeasurementError(f"frequency must be positive, not {frequency:g} Hz")
+    angle = np.angle(coefficient)
+    sign = 1.0 if angle <= 0 else -1.0
+    lag = -angle if angle <= 0 else np.pi - angle
+    return sign * abs(coefficient), float(np.tan(lag / 2) / (2 * np.pi * frequency))
 
 
 # noise

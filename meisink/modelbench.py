@@ -26,6 +26,7 @@ TOP = Path("ip/meisink.spice")
 CELL_FILES = ("lna_core.spice", "lna_bias.spice", "lna_buffer.spice")
 
 F1, F2 = 2.135e9, 2.145e9
+CENTER = (F1 + F2) / 2
 LEVELS = (-30.0, -25.0)
 SWEEP_FREQUENCIES = (1.9e9, 2.0e9, 2.1e9, 2.14e9, 2.2e9, 2.3e9, 2.4e9)
 COMPRESSION_LEVELS = tuple(range(-24, 8, 2))
@@ -170,7 +171,14 @@ def fit_small_signal(run):
     current = -_vector(plot, "i(vsrc)")
     network = fit.fit_input_network(frequency, vin / current)
     core = fit.fit_core(frequency, drain, network, DRAIN_INDUCTOR)
-    follower = fit.fit_follower(frequency, output / drain, _load_impedance(frequency), OUTPUT_CAPACITOR)
+    zout_plot = read_raw(run / "transistor_zout.raw")
+    if not np.allclose(np.real(_vector(zout_plot, "frequency")), frequency):
+        raise MeasurementError("the output impedance sweep differs in frequency from the gain sweep")
+    # 1 A into rfout, which the test load shunts
+    zout = 1 / (1 / _vector(zout_plot, "v(rfout)") - 1 / _load_impedance(frequency))
+    follower = fit.fit_follower(
+        frequency, output / drain, _load_impedance(frequency), OUTPUT_CAPACITOR, zout
+    )
 
     noise_plot = read_raw(run / "transistor_noise.raw")
     noise_frequency = np.real(_vector(noise_plot, "frequency"))
@@ -189,7 +197,7 @@ def fit_core_cubic(run, network, core):
         amplitudes = record.amplitudes
         control = -amplitudes[:2] / gain[:2]
         estimates.append(fit.cubic_coefficient(control, amplitudes[2:], -gain[2:]))
-    return float(np.mean([value for value, _ in estimates])), estimates
+    return np.mean(estimates)
 
 
 def fit_follower_cubic(run, follower):
@@ -203,7 +211,7 @@ def fit_follower_cubic(run, follower):
         outputs = tones.tone_amplitudes(time, output, frequencies)
         products = outputs[2:] - transfer[2:] * inputs[2:]
         estimates.append(fit.cubic_coefficient(inputs[:2], products, transfer[2:]))
-    return float(np.mean([value for value, _ in estimates])), estimates
+    return np.mean(estimates)
 
 
 def fit_wake_and_supply(run):
@@ -281,7 +289,7 @@ def model_figures(run, transistor_iip3, reference):
 def transistor_runs(run):
     texts = simulate_all(run, [
         ("transistor_twotone.sp", ["transistor_lo.raw", "transistor_hi.raw"]),
-        ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw"]),
+        ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw", "transistor_zout.raw"]),
         ("transistor_wake.sp", ["transistor_wake.raw"]),
     ])
     follower_run(run, texts[0])
@@ -301,21 +309,23 @@ def follower_run(run, text):
 def fit_model(run):
     text = (run / "transistor_twotone.log").read_text(errors="replace")
     network, core, follower, noise, reference = fit_small_signal(run)
-    c3, core_estimates = fit_core_cubic(run, network, core)
-    b3, follower_estimates = fit_follower_cubic(run, follower)
+    core_cubic = fit_core_cubic(run, network, core)
+    follower_cubic = fit_follower_cubic(run, follower)
+    c3, tc3 = fit.all_pass_cubic(core_cubic, CENTER)
+    b3, tb3 = fit.all_pass_cubic(follower_cubic, CENTER)
     envelope, supply, settle = fit_wake_and_supply(run)
     parameters = dict(network)
-    parameters |= core | {"c3": c3, "icore": abs(printed(text, "core_ma")) * 1e-3}
+    parameters |= core | {"c3": c3, "tc3": tc3, "icore": abs(printed(text, "core_ma")) * 1e-3}
     sink = abs(printed(text, "sink_ma")) * 1e-3
-    parameters |= follower | {"b3": b3, "vclip": sink * (follower["rout"] + LOAD)}
+    parameters |= follower | {"b3": b3, "tb3": tb3, "vclip": sink * (follower["rout"] + LOAD)}
     parameters |= noise | supply | envelope
     parameters = {name: float(value) for name, value in parameters.items()}
     (run / "model_card.spice").write_text(model_card(parameters))
     (run / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     notes = {
         "transistor_wake_us": settle * 1e6,
-        "c3_angle_deg": float(np.mean([angle for _, angle in core_estimates])),
-        "b3_angle_deg": float(np.mean([angle for _, angle in follower_estimates])),
+        "c3_angle_deg": float(np.degrees(np.angle(core_cubic))),
+        "b3_angle_deg": float(np.degrees(np.angle(follower_cubic))),
     }
     return reference, notes
 

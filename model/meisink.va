@@ -5,24 +5,27 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
     inout RFIN, RFOUT, PD, VDD, VSS;
     electrical RFIN, RFOUT, PD, VDD, VSS;
     electrical input_mid, control, drain, drain_return, follower, follower_mid;
-    electrical wake_first, wake;
+    electrical control_lag, drain_lag, wake_first, wake;
 
     // input network, series r, l and c
     parameter real rin = 50 from (0:inf);
     parameter real lin = 5n from (0:inf);
     parameter real cin = 1p from (0:inf);
 
-    // core: gm (1 + c3 v^2) of the control voltage into a parallel tank
+    // core: gm (v + c3 w^3) into a parallel tank, w being v through an all-pass of time
+    // constant tc3, which sets the phase of the cubic's products
     parameter real gm = 50m from [0:inf);
     parameter real c3 = 0;
+    parameter real tc3 = 0 from [0:inf);
     parameter real icore = 7m from (0:inf);
     parameter real rd = 300 from (0:inf);
     parameter real ld = 8n from (0:inf);
     parameter real cd = 0.5p from (0:inf);
 
-    // follower: af (1 + b3 v^2) of the drain voltage, then rout and cout
+    // follower: af (v + b3 w^3) of the drain voltage, then rout and cout
     parameter real af = 0.9;
     parameter real b3 = 0;
+    parameter real tb3 = 0 from [0:inf);
     parameter real vclip = 0.3 from (0:inf);
     parameter real rout = 20 from (0:inf);
     parameter real cout = 10p from (0:inf);
@@ -39,7 +42,7 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
     parameter real tau = 100n from (0:inf);
     parameter real vswing = 20m from (0:inf);
 
-    real run, envelope, vc, vd, core, drive;
+    real run, envelope, vc, vd, wc, wd, core, drive;
 
     // the clips are of sixteenth order, so they add nothing to the fitted cubics
     // until the swing nears the limit
@@ -63,7 +66,9 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
 
         // core into the drain tank
         vc = V(control, VSS);
-        core = envelope * soft_clip(gm * (vc + c3 * vc * vc * vc), icore);
+        I(control_lag) <+ tc3 * ddt(V(control_lag)) + V(control_lag) - vc;
+        wc = 2 * V(control_lag) - vc;
+        core = envelope * soft_clip(gm * (vc + c3 * wc * wc * wc), icore);
         I(drain, VSS) <+ core + V(drain, VSS) / rd + cd * ddt(V(drain, VSS));
         I(drain, VSS) <+ white_noise(in2 * envelope * envelope, "drain");
         V(drain, drain_return) <+ ld * ddt(I(drain, drain_return));
@@ -71,7 +76,9 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
 
         // follower, clipped at its sink current into the load
         vd = V(drain, VSS);
-        drive = envelope * soft_clip(af * (vd + b3 * vd * vd * vd), vclip);
+        I(drain_lag) <+ tb3 * ddt(V(drain_lag)) + V(drain_lag) - vd;
+        wd = 2 * V(drain_lag) - vd;
+        drive = envelope * soft_clip(af * (vd + b3 * wd * wd * wd), vclip);
         V(follower, VSS) <+ drive;
         I(follower, follower_mid) <+ V(follower, follower_mid) / rout;
         I(follower_mid, RFOUT) <+ cout * ddt(V(follower_mid, RFOUT));

@@ -40,11 +40,22 @@ def test_core_of_inverted_drain_fails():
         fit.fit_core(FREQUENCY, drain, NETWORK, TANK["ld"])
 
 
+ZOUT = FOLLOWER["rout"] + 1 / (2j * np.pi * FREQUENCY * FOLLOWER["cout"])
+
+
 def test_follower_recovered():
     transfer = fit.output_transfer(FREQUENCY, FOLLOWER, LOAD)
-    follower = fit.fit_follower(FREQUENCY, transfer, LOAD, FOLLOWER["cout"])
+    follower = fit.fit_follower(FREQUENCY, transfer, LOAD, FOLLOWER["cout"], ZOUT)
     for name, value in FOLLOWER.items():
         assert follower[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_follower_gain_follows_the_output_impedance():
+    # the same transfer with twice the output resistance needs more gain behind it
+    transfer = fit.output_transfer(FREQUENCY, FOLLOWER, LOAD)
+    follower = fit.fit_follower(FREQUENCY, transfer, LOAD, FOLLOWER["cout"], ZOUT + FOLLOWER["rout"])
+    assert follower["rout"] == pytest.approx(2 * FOLLOWER["rout"])
+    assert follower["af"] > FOLLOWER["af"] * 1.2
 
 
 def _cubic_record(coefficient, transfer=0.7 * np.exp(0.4j), amplitude=0.05):
@@ -63,9 +74,19 @@ def _cubic_record(coefficient, transfer=0.7 * np.exp(0.4j), amplitude=0.05):
 @pytest.mark.parametrize("coefficient", [2.5, -2.5, 0.8, -40.0])
 def test_cubic_recovered_with_its_sign(coefficient):
     inputs, outputs, transfer = _cubic_record(coefficient)
-    value, angle = fit.cubic_coefficient(inputs[:2], outputs[2:], [transfer, transfer])
-    assert value == pytest.approx(coefficient, rel=1e-3)
-    assert abs(angle) < 0.1 or abs(abs(angle) - 180) < 0.1
+    value = fit.cubic_coefficient(inputs[:2], outputs[2:], [transfer, transfer])
+    assert value.real == pytest.approx(coefficient, rel=1e-3)
+    assert abs(value.imag) < 1e-3 * abs(coefficient)
+
+
+@pytest.mark.parametrize("angle", [-170.0, -60.0, 0.0, 45.0, 143.0, 180.0])
+def test_all_pass_gives_the_angle(angle):
+    coefficient = 0.7 * np.exp(1j * np.radians(angle))
+    value, lag = fit.all_pass_cubic(coefficient, 2.14e9)
+    assert abs(value) == pytest.approx(0.7)
+    assert lag >= 0
+    phase = np.angle(value) - 2 * np.arctan(2 * np.pi * 2.14e9 * lag)
+    assert np.exp(1j * phase) == pytest.approx(np.exp(1j * np.radians(angle)), abs=1e-9)
 
 
 def test_cubic_without_products_fails():
@@ -140,7 +161,8 @@ def test_compression_point_needs_a_drop():
     lambda: fit.fit_input_network(FREQUENCY[:2], fit.input_impedance(FREQUENCY[:2], NETWORK)),
     lambda: fit.fit_input_network(FREQUENCY, fit.input_impedance(FREQUENCY, NETWORK)[:-1]),
     lambda: fit.fit_core(FREQUENCY, np.full(FREQUENCY.size, np.nan), NETWORK, 8e-9),
-    lambda: fit.fit_follower(FREQUENCY, np.zeros(5), LOAD, 10e-12),
+    lambda: fit.fit_follower(FREQUENCY, np.zeros(5), LOAD, 10e-12, ZOUT),
+    lambda: fit.fit_follower(FREQUENCY, np.ones(FREQUENCY.size), LOAD, 10e-12, ZOUT[:3]),
     lambda: fit.fit_noise(FREQUENCY, ["3.1"] * 3, NETWORK, 0.06),
     lambda: fit.compression_point([-30], [15]),
 ])

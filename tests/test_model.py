@@ -90,9 +90,10 @@ def test_core_cubic_gives_its_intercept(model, c3):
 
 def test_follower_cubic_sign_matters(model):
     # the core and follower terms add when their signs agree and cancel in part when not
-    same = _two_tone(model(c3="-0.8", b3="-3"))
-    opposite = _two_tone(model(c3="-0.8", b3="3"))
-    assert opposite.iip3_dbm - same.iip3_dbm > 1
+    # b3 puts the follower's intercept near the core's, about 8 dBm
+    same = _two_tone(model(c3="-0.8", b3="-0.0013"))
+    opposite = _two_tone(model(c3="-0.8", b3="0.0013"))
+    assert opposite.iip3_dbm - same.iip3_dbm > 3
 
 
 def test_input_noise_gives_its_noise_figure(model):
@@ -101,3 +102,14 @@ def test_input_noise_gives_its_noise_figure(model):
     plot = read_raw(folder / "model_noise.raw")
     nf_db = noise_figure_db(plot.vector("inoise_spectrum"))
     assert nf_db == pytest.approx(np.full(nf_db.size, 10 * np.log10(1 + en2 / (4 * 1.380649e-23 * 290 * 50))), abs=0.01)
+
+
+def test_all_pass_moves_the_phase_alone(model):
+    # alone, the core's cubic keeps its intercept through the all-pass
+    plain = _two_tone(model(c3="-0.8"))
+    lagged = _two_tone(model(c3="-0.8", tc3="1e-10"))
+    assert lagged.iip3_dbm == pytest.approx(plain.iip3_dbm, abs=0.1)
+    # beside the follower's cubic, a half-turn lag turns addition into cancellation
+    same = _two_tone(model(c3="-0.8", b3="-0.0013"))
+    turned = _two_tone(model(c3="-0.8", tc3="1e-8", b3="-0.0013"))
+    assert turned.iip3_dbm - same.iip3_dbm > 3

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VPD pd 0 0
 
 * tones on the drain's bias through the tank's order of resistance
-VTONE1 drive 0 dc {drain_v} sin(0 {vtone} 2.135e9)
+VTONE1 drive 0 dc {drain_v} sin({drain_v} {vtone} 2.135e9)
 VTONE2 drive2 drive dc 0 sin(0 {vtone} 2.145e9)
 RDRIVE drive2 in 200
 RLOAD out 0 50

@@ -5,6 +5,8 @@ meisink model two-tone across the band
 .param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}
 .option reltol=1e-5
+* a 4 ps step, because at 8 ps the integration error moves the IIP3 of the
+* model by up to 0.3 dB
 
 VDD vdd 0 {vdd}
 VPD pd_drive 0 0
@@ -28,7 +30,7 @@ foreach frequency 1.9e9 2.0e9 2.1e9 2.14e9 2.2e9 2.3e9 2.4e9
   foreach level -30 -25
     alterparam pin = $level
     reset
-    tran 8p 220n 20n 8p
+    tran 4p 220n 20n 4p
     linearize v(rfout)
     write model_twotone_{$&index}_{$level}.raw v(rfout)
   end
