@@ -308,3 +308,50 @@ edge, where the schematic with the same Lg and Cex is tuned high, and the
 noise figure and S21 fall at 2.4 GHz, which also widens the S21 window. The
 capacitance on X shunts part of M1's current away from M2 near 2.4 GHz. K
 falls with the gain and |Delta| barely moves. Every figure keeps its row.
+
+Follower off in its own fit bench
+---------------------------------
+
+The first run of the model bench fitted the output stage from a two-tone whose
+tones came from a ``sin(0 ...)`` source with the drain's bias given as its DC
+value. In a transient the sine's offset replaces the DC value, so the
+follower's gate sat at 0 V and the stage passed its input through the
+capacitances only (0.0155 V/V, 88 degrees). The fitted follower cubic was then
+meaningless, and the model's IIP3 at 2.14 GHz missed the transistors' by
+3.1 dB at ff_cold. The offset of the sine is now the drain's bias, and the
+stage's gain in that bench is 0.79 V/V, as in the whole amplifier.
+
+Clip of the model added IM3
+---------------------------
+
+The model's clips at the core current and at the follower's sink were first of
+eighth order, x / (1 + (x/L)^8)^(1/8). At -25 dBm a tone, the core's peak
+current reached half of its limit, and the clip's ninth-order term added IM3
+near that of the fitted cubic: the model's IM3 slope was 2.2 dB/dB at tt.
+Clips of sixteenth order leave the slope at 2.9 to 3.0 dB/dB.
+
+Real cubics with the wrong relative phase
+-----------------------------------------
+
+With real coefficients, the core's and the follower's IM3 reached the output
+in phase or in antiphase only, while the transistors' core products lie up to
+37 degrees from that (143 degrees at ff_cold). Each cubic now acts on its input
+through a first-order all-pass whose time constant gives its products the
+measured phase at 2.14 GHz, so the two add as they do in the transistors.
+
+Follower gain and output resistance from the gain alone
+-------------------------------------------------------
+
+Fitted to the drain-to-output transfer only, the follower's gain and output
+resistance trade against each other, since the load is nearly real: the fit
+gave 1.2 to 2.6 V/V behind 26 to 120 ohm over the corners. The model bench now
+measures the output impedance with the input terminated, takes the output
+resistance from it (3 to 6 ohm) and fits only the gain (0.85 V/V).
+
+Integration step of the model's two-tone
+----------------------------------------
+
+At the 8 ps step of the transistor two-tone, the model's IIP3 moved by up to
+0.3 dB with the all-pass time constant, which cannot change it in theory. At
+4 ps it stays within 0.02 dB of a 1 ps run, so the model's two-tone runs at
+4 ps. The transistor records stay at 8 ps, which the IM3 slope check covers.

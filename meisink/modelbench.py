@@ -1,8 +1,4 @@
-"""Model bench: fit the Verilog-A model at one corner, sweep it, compare it with the transistors.
-
-Run by signoff as a command bench, from the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. Prints 'name = value' lines.
-"""
+"""Model bench: the Verilog-A model fitted at one corner, swept, and held against the transistors."""
 
 import json
 import os
@@ -37,6 +33,12 @@ DRAIN_INDUCTOR = 8e-9
 OUTPUT_CAPACITOR = 10e-12
 TAIL = 0.5e-6
 SIMULATION_TIMEOUT = 1800
+
+# ngspice -b exits 0 after most of these
+FAILURE = re.compile(
+    r"^\s*error|no such command|warning from checkvalid|simulation interrupted|timestep too small",
+    re.IGNORECASE | re.MULTILINE,
+)
 
 
 def _environment(name):
@@ -103,7 +105,7 @@ def simulate(run, deck, outputs):
         except subprocess.TimeoutExpired:
             raise MeasurementError(f"{deck} ran past {SIMULATION_TIMEOUT} s") from None
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or FAILURE.search(text):
         raise MeasurementError(f"{deck} failed (exit {result.returncode}), see {log.name}")
     missing = [name for name in outputs if not (run / name).is_file()]
     if missing:
@@ -230,6 +232,14 @@ def fit_wake_and_supply(run):
     return fit.fit_wake(settle), supply_figures, settle
 
 
+def lowest(values, frequencies):
+    """Lowest value of a sweep and its frequency."""
+    if len(values) != len(frequencies) or not values:
+        raise MeasurementError("a sweep needs one value for each frequency")
+    index = int(np.argmin(values))
+    return float(values[index]), frequencies[index]
+
+
 def model_card(parameters):
     listing = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     return f".model meisink_fitted meisink {listing}\n"
@@ -242,7 +252,7 @@ def model_figures(run, transistor_iip3, reference):
         names = [f"model_twotone_{index}_{level:g}.raw" for level in LEVELS]
         lower, _ = _checked_pair(run, names, "v(rfout)", center - 5e6, center + 5e6)
         iip3.append(lower.iip3_dbm)
-    figures["iip3_min_dbm"] = min(iip3)
+    figures["iip3_min_dbm"], _ = lowest(iip3, SWEEP_FREQUENCIES)
     model_iip3 = iip3[SWEEP_FREQUENCIES.index(2.14e9)]
     figures["iip3_2140_dbm"] = model_iip3
     figures["transistor_iip3_dbm"] = transistor_iip3
@@ -255,7 +265,7 @@ def model_figures(run, transistor_iip3, reference):
             time, signal = _record(run, f"model_tone_{index}_{level:g}.raw", "v(rfout)")
             gains.append(tones.tone_gain_db(time, signal, center, level, LOAD, COMPRESSION_GRID))
         compression.append(fit.compression_point(COMPRESSION_LEVELS, gains))
-    figures["p1db_min_dbm"] = min(compression)
+    figures["p1db_min_dbm"], _ = lowest(compression, SWEEP_FREQUENCIES)
 
     plot = read_raw(run / "model_ac.raw")
     frequency = np.real(_vector(plot, "frequency"))
