@@ -3,9 +3,10 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp
 CORNER ?= tt
-BENCHES := sp noise stab power pd wake startup tone twotone sinker model
+BENCHES := sp noise stab power pd wake startup tone twotone model
 GDS := build/gds/lna_core.gds
 OSDI := build/model/meisink.osdi
+RUN ?= build/signoff/meisink
 
 # the drawing runs under a Python that carries the klayout module, not the venv's
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
@@ -14,7 +15,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 # scripts find scikit-rf on a fresh machine as well as in CI
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build layout model plots test signoff check pending sim typical crossings clean
+.PHONY: all build layout model plots views test signoff check pending sim typical crossings clean
 
 all: build
 
@@ -39,7 +40,12 @@ $(GDS): layout/draw_core.py
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "$(KLAYOUT_PYTHON) has no klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/draw_core.py $@
 
-plots: doc/lna_core_layout.png
+# plots and views read a whole sign-off run, RUN, and never start one
+plots: $(VENV)/installed doc/lna_core_layout.png
+	$(PYTHON) doc/plots.py $(RUN)
+
+views: $(VENV)/installed
+	$(PYTHON) doc/views.py $(RUN)
 
 doc/lna_core_layout.png: layout/plot_core.py $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot_core.py $(GDS) $@

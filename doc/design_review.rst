@@ -23,8 +23,8 @@ specification was eased.
      - The sinker is sized from the IM3 currents of M1 and Mp taken from the
        two-tone bench: 80 x 5 um at about 300 uA, 0.38 pF of gate behind a
        3 pF Cc. M1's overdrive and current carry the IIP3 row.
-     - sp bench (s11_max, every corner); twotone bench (iip3_dbm and
-       iip3_nosinker_dbm, every corner)
+     - sp bench (s11_max, every corner); transistor two-tone of the model
+       bench with and without the sinker's bias, every corner
    * - R2
      - vg leads vgs by 25 to 45 degrees, so the cancellation is limited, and
        the plan claimed that the sinker lowers the IM3 fed back by Ls.
@@ -32,7 +32,8 @@ specification was eased.
      - Rph is kept but small (about 15 ohm): at 160 ohm it formed a pole near
        2.6 GHz with the sinker's gate and cost more IM3 current than its lag
        gained in phase. The claim about Ls is dropped.
-     - twotone bench with and without the sinker's bias, every corner
+     - model bench, transistor two-tone with and without the sinker's bias,
+       every corner
    * - R3
      - At ss_cold a constant-gm buffer current falls to 3 mA and the
        follower's IM3 pulls the total under -8 dBm.
@@ -74,10 +75,10 @@ specification was eased.
        and the default tolerance adds a floor near -60 dBc.
      - risks model_agreement
      - The bias is settled, the tones run 20 ns, then exactly 200 ns are
-       recorded at 8 ps with reltol 1e-5, and a 3:1 IM3 slope is checked
-       between two levels 5 dB apart.
+       recorded at 8 ps with reltol 1e-5 (the model's own at 4 ps), and a
+       3:1 IM3 slope is checked between two levels 5 dB apart.
      - unit test of the IIP3 extraction on a synthesized cubic; slope check in
-       every twotone run
+       every twotone and model run
    * - R8
      - The mismatch rows cannot fail, and the sinker's current, which matching
        sets most, is not sampled.
@@ -121,9 +122,10 @@ for the review. Findings F1 to F6 follow.
        through 3 pF, so the output stage works push-pull and its own IM3 falls
        by about 11 dB. IIP3 at RFOUT is +3.43 dBm at tt and +2.30 dBm at
        ss_hot, its worst, with 27.6 mW at tt.
-     - twotone bench, every corner, IIP3 at D and at RFOUT with and without
-       the sinker's bias; project rows iip3_transistors,
-       iip3_transistors_typical, iip3_mismatch; stretch row sinker_gain_out
+     - model bench, every corner, transistor IIP3 at D and at RFOUT with and
+       without the sinker's bias (project rows iip3_transistors and
+       iip3_transistors_typical, stretch row sinker_gain_out); twotone bench,
+       20 samples at tt (iip3_mismatch)
    * - F2
      - The sinker carries 149 uA at ss_cold and 723 uA at ff_hot (4.9:1)
        against 1.8:1 for the core, because its diode sits at its own Vsg and
@@ -133,8 +135,8 @@ for the review. Findings F1 to F6 follow.
        and follows X within 0.1 V. The sinker carries 204 to 529 uA (2.6:1)
        against 5.2 to 10.5 mA in the core. Its gain at D stays under 3 dB at
        four corners, a row printed as unmet after three attempts.
-     - twotone bench, every corner (sinker current printed); stretch row
-       sinker_gain_d; project row iip3_mismatch
+     - model bench, every corner (sinker current printed), stretch row
+       sinker_gain_d; twotone bench, 20 samples at tt (iip3_mismatch)
    * - F3
      - At ss_hot the noise figure has 0.6 dB of margin on the schematic, and
        gate resistance and layout capacitance on G, CN and PG are not
@@ -220,5 +222,5 @@ the specification failed. The findings are margins.
      - None: the clamp at about 2 uA cannot follow M2's gate-source voltage
        at M2's current density, and a replica of M2 at that density would
        take the power that is left at tt. The sinker's current per corner is
-       printed by the twotone and power benches.
-     - twotone and power benches, every corner
+       printed by the model, twotone and power benches.
+     - model, twotone and power benches

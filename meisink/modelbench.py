@@ -232,6 +232,17 @@ def fit_wake_and_supply(run):
     return fit.fit_wake(settle), supply_figures, settle
 
 
+def sinker_figures(run, output, drain):
+    """IIP3 with the sinker's bias off, and the sinker's gain, at RFOUT and at D."""
+    text = (run / "transistor_twotone.log").read_text(errors="replace")
+    figures = {"sinker_ua": printed(text, "sinker_ua")}
+    for suffix, vector, on in (("", "v(rfout)", output), ("_d", "v(xdut.d)", drain)):
+        off = _two_tone(run, "transistor_off.raw", vector, LEVELS[0])
+        figures[f"transistor_iip3{suffix}_off_dbm"] = off.iip3_dbm
+        figures[f"sinker_gain{suffix}_db"] = on.iip3_dbm - off.iip3_dbm
+    return figures
+
+
 def lowest(values, frequencies):
     """Lowest value of a sweep and its frequency."""
     if len(values) != len(frequencies) or not values:
@@ -299,6 +310,7 @@ def model_figures(run, transistor_iip3, reference):
 def transistor_runs(run):
     texts = simulate_all(run, [
         ("transistor_twotone.sp", ["transistor_lo.raw", "transistor_hi.raw"]),
+        ("transistor_nosinker.sp", ["transistor_off.raw"]),
         ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw", "transistor_zout.raw"]),
         ("transistor_wake.sp", ["transistor_wake.raw"]),
     ])
@@ -357,7 +369,10 @@ def run_bench(root, run):
     reference, notes = fit_model(run)
     model_runs(run)
     transistor, _ = _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(rfout)")
+    drain, _ = _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(xdut.d)")
     figures, iip3, compression = model_figures(run, transistor.iip3_dbm, reference)
+    figures["transistor_iip3_d_dbm"] = drain.iip3_dbm
+    figures |= sinker_figures(run, transistor, drain)
     figures |= notes
     sweep = {"frequency": list(SWEEP_FREQUENCIES), "iip3_dbm": iip3, "p1db_dbm": compression}
     (run / "model_sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")

@@ -23,7 +23,8 @@ op
 let drain_v = v(xdut.d)
 let core_ma = @l.xdut.xld.l1[i]*1e3
 let sink_ma = @m.xdut.xbuffer.xsink.msky130_fd_pr__nfet_01v8[id]*1e3
-print drain_v core_ma sink_ma
+let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
+print drain_v core_ma sink_ma sinker_ua
 
 * 20 ns with the tones on, then exactly 200 ns at 8 ps
 save v(rfout) v(xdut.d)

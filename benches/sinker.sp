@@ -1,40 +1,0 @@
-meisink two-tone at 2.14 GHz with the sinker's bias on and off
-.include ../ip/meisink.spice
-.param vdd=1.8
-.param vtone={sqrt(8*50*1e-3*10**(-30/10))}
-.option reltol=1e-5
-
-VDD vdd 0 {vdd}
-VPD pd_drive 0 0
-RPD pd_drive pd 100
-
-* tones 5 MHz either side of 2.14 GHz, each at -30 dBm available
-VTONE1 src 0 dc 0 sin(0 {vtone} 2.135e9)
-VTONE2 src2 src dc 0 sin(0 {vtone} 2.145e9)
-RSRC src2 rfin 50
-RLOAD rfout 0 50
-CMIXER rfout 0 150f
-
-* sinker bias off: its diode tied to vdd through 1 ohm
-RSINKEROFF vdd xdut.ibp 1e12
-
-XDUT rfin rfout pd vdd 0 meisink
-
-.control
-op
-let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
-print sinker_ua
-
-* 20 ns with the tones on, then exactly 200 ns at 8 ps
-save v(rfout) v(xdut.d)
-tran 8p 220n 20n 8p
-linearize v(rfout) v(xdut.d)
-write sinker_on.raw v(rfout) v(xdut.d)
-
-reset
-alter RSINKEROFF 1
-tran 8p 220n 20n 8p
-linearize v(rfout) v(xdut.d)
-write sinker_off.raw v(rfout) v(xdut.d)
-.endc
-.end
