@@ -309,7 +309,8 @@ def model_figures(run, transistor_iip3, reference):
 
 def transistor_runs(run):
     texts = simulate_all(run, [
-        ("transistor_twotone.sp", ["transistor_lo.raw", "transistor_hi.raw"]),
+        ("transistor_twotone.sp", ["transistor_lo.raw"]),
+        ("transistor_twotone_hi.sp", ["transistor_hi.raw"]),
         ("transistor_nosinker.sp", ["transistor_off.raw"]),
         ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw", "transistor_zout.raw"]),
         ("transistor_wake.sp", ["transistor_wake.raw"]),

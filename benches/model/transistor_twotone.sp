@@ -1,4 +1,4 @@
-meisink two-tone at 2.14 GHz for the model fit and its agreement
+meisink two-tone at 2.14 GHz for the model fit and its agreement, -30 dBm a tone
 .include header.spice
 .include cells.spice
 .include top.spice
@@ -31,11 +31,5 @@ save v(rfout) v(xdut.d)
 tran 8p 220n 20n 8p
 linearize v(rfout) v(xdut.d)
 write transistor_lo.raw v(rfout) v(xdut.d)
-
-alterparam pin = -25
-reset
-tran 8p 220n 20n 8p
-linearize v(rfout) v(xdut.d)
-write transistor_hi.raw v(rfout) v(xdut.d)
 .endc
 .end

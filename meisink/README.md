@@ -64,9 +64,48 @@ The command fails when the final core current differs from the first PD-low one 
 | `meisink.noise` | `noise_figure_db`, `nf_max_db` |
 | `meisink.tones` | `coherent_samples`, `tone_amplitudes`, `power_dbm`, `iip3_dbm`, `two_tone`, `check_slopes`, `tone_gain_db` |
 | `meisink.wake` | `wake_edges`, `time_mean`, `settling_time`, `wake_figures` |
+| `meisink.fit` | fits of the Verilog-A model: `fit_input_network`, `fit_core`, `fit_follower`, `cubic_coefficient`, `all_pass_cubic`, `fit_noise`, `fit_wake`, `compression_point` |
+| `meisink.modelbench` | the model bench, `python3 -m meisink.modelbench`, which signoff runs as a command at each corner |
 
 Every failure raises `meisink.MeasurementError`. Problems with a raw file raise its subclass `RawFileError`: a missing or empty file, a garbled or incomplete header, no variables, fewer data than `No. Points` declares, an unparsable number, or a NaN or infinite value.
 
+## Model bench
+
+`python3 -m meisink.modelbench` runs in the run folder that signoff gives it
+(`SIGNOFF_DIR`), with the corner's model header and the cells' netlists
+(`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), so lna_core is its extraction. It copies
+the decks of benches/model/ there and runs them with ngspice in batch mode. A
+deck fails the bench when ngspice exits non-zero, prints an error, or leaves
+an expected file unwritten.
+
+| step | decks | result |
+| --- | --- | --- |
+| transistor runs | transistor_twotone, transistor_twotone_hi, transistor_nosinker, transistor_ac, transistor_wake | two-tone records at -30 and -25 dBm a tone and with the sinker's bias off, AC gain to D and RFOUT, input and output impedance, noise, wake-up and supply current |
+| output stage alone | follower_twotone | lna_buffer with lna_bias, driven at the drain's bias with the drain's tone amplitude at both levels |
+| fit | | model_card.spice and model_parameters.json |
+| model runs | model_ac, model_twotone, model_compression, model_wake | the fitted model at 1.9 to 2.4 GHz |
+
+| parameter | fitted from |
+| --- | --- |
+| `rin`, `lin`, `cin` | input impedance over the band, series R, L and C |
+| `gm`, `rd`, `cd` | drain voltage per volt of source over the band, with the 8 nH drain inductor `ld` fixing the scale |
+| `af`, `rout` | output resistance from the output impedance, then gain from the drain-to-output transfer into 50 ohm and 150 fF through `cout` (10 pF) |
+| `c3`, `tc3` | IM3 products at D against the tones at the control voltage, both levels; `tc3` is the all-pass lag that gives the products their measured phase |
+| `b3`, `tb3` | IM3 products at the output of the stage alone against the tones at its input, less the input's own products |
+| `en2`, `in2` | noise figure over the band, as input voltage noise and drain current noise, neither negative |
+| `icore`, `vclip` | the core's bias current, and the sink current times `rout` + 50 ohm |
+| `ion`, `ipd` | supply current at the end of the wake-up record and just before the second PD falling edge |
+| `tau` | the time constant of two equal first-order stages with the transistors' 1% settling time |
+
+The bench prints the model's `iip3_min_dbm` (two tones 5 MHz either side of
+seven frequencies from 1.9 to 2.4 GHz, 3:1 slope checked at each),
+`p1db_min_dbm`, `iip3_2140_dbm`, `wake_us`, the transistors'
+`transistor_iip3_dbm` at RFOUT and `transistor_iip3_d_dbm` at D with their
+slopes checked, the same with the sinker's bias off and the sinker's gains,
+`iip3_error_db` (model against transistors at 2.14 GHz), and the largest
+differences between model and transistors in band of S11, gain and noise
+figure (`s11_error_db`, `gain_error_db`, `nf_error_db`).
+
 ## Tests
 
-`python3 -m pytest -q tests` runs the tests from the repository root. The decks in `tests/cases/` whose names begin with `meas_` belong to these tests. They are run on one thread in a temporary folder, and a test that needs ngspice fails when ngspice is missing.
+`python3 -m pytest -q tests` runs the tests from the repository root. The decks in `tests/cases/` whose names begin with `meas_` belong to these tests, and `model_known.sp` runs the compiled model with known parameters. The decks are run on one thread in a temporary folder. A test that needs ngspice or OpenVAF fails when it is missing.
