@@ -188,8 +188,14 @@ and against the 2 dB row at RFOUT (twotone bench, gain at D in dB):
 
 The last design, drawn and extracted with the push-pull output stage, gives
 2.21, 2.97, 1.92, 1.69 and 1.33 dB at D and 1.14, 1.99, 0.87, 0.39 and
-1.00 dB at RFOUT in the same order of corners. Both rows stay in the
-configuration as stretch rows of the project's own, printed with these
+1.00 dB at RFOUT in the same order of corners (twotone bench). The same
+records, now made by the model bench from decks of its own, give 2.13, 2.97,
+1.99, 1.57 and 1.31 dB at D and 1.11, 1.99, 0.91, 0.35 and 0.99 dB at RFOUT;
+the IIP3 with the sinker's bias on moves by up to 0.12 dB between the two
+benches. They run the same circuit and tones and differ only in the order of
+the records and a 1 Tohm resistor on IBP, so this is the spread of the
+transient's integration at the 8 ps step. Both rows stay in the
+configuration as stretch rows of the project's own, printed with their
 figures, and in signoff/pending.
 
 Output follower IM3 above the core's
@@ -355,3 +361,20 @@ At the 8 ps step of the transistor two-tone, the model's IIP3 moved by up to
 0.3 dB with the all-pass time constant, which cannot change it in theory. At
 4 ps it stays within 0.02 dB of a 1 ps run, so the model's two-tone runs at
 4 ps. The transistor records stay at 8 ps, which the IM3 slope check covers.
+
+CI over 30 minutes with the model bench
+---------------------------------------
+
+With the model bench added beside the twotone bench, a clean-clone CI took
+31.5 minutes (1891 s), of which the sign-off run's rows took 1608 s and its
+faults 213 s. The whole-circuit two-tone ran three times at each corner (the
+twotone bench, its sinker-off record and the model bench), and the sinker-off
+record ran in every mismatch sample although no row reads it there. The
+transistor two-tone at each corner, with and without the sinker's bias, now
+runs once, in the model bench, whose figure transistor_iip3_dbm the rows
+iip3_transistors and iip3_transistors_typical read; the twotone bench runs
+only at tt and in the 20 mismatch samples of iip3_mismatch. The model bench
+runs its two levels and the sinker-off record side by side. A clean-clone CI
+then took 29.6 minutes (1775 s) with the levels in sequence and 25.9 minutes
+(1555 s) with them side by side (revision 2ab9e8a), of which the rows took
+1317 s and the faults 150 s.

@@ -39,6 +39,7 @@ push-pull and the core, not the buffer, sets the IIP3.
 | lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, sinker bias clamp, PD inverter, output mirrors |
 | lna_buffer | ip/lna_buffer.spice | push-pull source follower: a 27 ohm drain resistor drives the 1:40 sink through 3 pF; output MIM |
 | ind_q10 | ip/ind_q10.spice | inductor with series loss for Q = 10 at 2.14 GHz |
+| model | model/meisink.va | Verilog-A model of the whole amplifier, fitted at each corner |
 
 | port | direction | function |
 |---|---|---|
@@ -52,14 +53,15 @@ push-pull and the core, not the buffer, sets the IIP3.
 
 Every figure below comes from one whole sign-off run,
 `signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
-of revision 0ae6e7d, whose table is left in build/signoff/meisink/spec/table.md.
-Later revisions up to this one change documents and the layout plot only. lna_core is simulated from its
-extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
-carried outside it as named estimates. lna_bias and lna_buffer are simulated
-from their schematics with junction areas and estimated wire loads. The model
-rows are not measured, because the Verilog-A model is not built yet. Corners
-are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, res and MIM high), ff_hot and
-ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
+of revision 2ab9e8a, whose table is left in build/signoff/meisink/spec/table.md.
+Later revisions up to this one change documents and plots only. lna_core is
+simulated from its extraction (Magic, capacitance only) with the gate
+resistance of M1 and Mp carried outside it as named estimates. lna_bias and
+lna_buffer are simulated from their schematics with junction areas and
+estimated wire loads. Model figures come from the Verilog-A model fitted at
+that corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.7 V, res and MIM high), ff_hot and ff_cold (1.9 V, res and MIM low), at -40
+and 85 C. doc/datasheet.rst gives every figure over the corners, with plots.
 
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
@@ -68,42 +70,59 @@ ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
 | S11 highest in band | at most -6 dB | -8.06 dB | -6.99 dB | ff_hot | extracted core |
 | noise figure highest in band | at most 5.0 dB | 3.36 dB | 4.37 dB | ss_hot | extracted core |
 | noise figure, stretch | at most 3.5 dB at tt | 3.36 dB | | | extracted core |
+| IIP3 lowest in band | at least -8 dBm | +2.57 dBm | +1.37 dBm | ss_hot | model |
+| IIP3 lowest in band, stretch | at least -5 dBm at tt | +2.57 dBm | | | model |
+| model against transistors, IIP3 at 2.14 GHz | within 1.5 dB | 0.24 dB | 0.30 dB | ss_hot | model and extracted core |
 | supply power | at most 34 mW at tt | 27.62 mW | | | extracted core |
 | supply current with PD high | at most 10 uA | 0.081 uA | 0.839 uA | ff_hot | extracted core |
-| wake-up to 1% of the core current | at most 1 us | 0.536 us | 0.749 us | ss_cold | extracted core |
+| wake-up to 1% of the core current | at most 1 us | 0.536 us | 0.750 us | ss_cold | extracted core |
 | gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 15.31 dB | 14.89 dB | ss_hot | extracted core |
 | Rollett K, 0.1 to 10 GHz | above 1 | 66.8 | 55.1 | ff_cold | extracted core |
 | \|Delta\|, 0.1 to 10 GHz | below 1 | 0.969 | 0.974 | ff_cold | extracted core |
 | reference current after supply ramps | at least 5 uA | 23.9 uA | 17.3 uA | ss_cold | schematic (lna_bias) |
 | S21 lowest, 20 mismatch samples | at least 10 dB | | 14.65 dB | tt | extracted core |
 | supply power, 20 mismatch samples | at most 34 mW | | 29.07 mW | tt | extracted core |
-| IIP3, model, in band | at least -8 dBm | not measured | | | model |
-| IIP3, model, stretch | at least -5 dBm at tt | not measured | | | model |
-| model against transistors | within 1.5 dB | not measured | | | model |
 
-The project adds rows of its own, all on the extracted core. A transistor
-two-tone 5 MHz either side of 2.14 GHz gives an IIP3 at RFOUT of +3.43 dBm at
-tt and +2.30 dBm at ss_hot, its worst (rows: at least +2 dBm at tt, 0 dBm at
-every corner), and +2.82 dBm in the worst of 20 mismatch samples at tt, where the sinker
-current spreads from 303 to 345 uA (sigma 12 uA).
-The buffer carries 6.96 mA at tt and 5.62 mA at ss_hot after a power-down and
-wake-up (at least 5 mA). lna_core alone, fed an ideal IBN of 210 uA, draws
-6.85 to 7.97 mA (signoff/lna_core.toml, at least 6 and at most 8 mA).
+The project adds rows of its own. A transistor two-tone 5 MHz either side of
+2.14 GHz (extracted core) gives an IIP3 at RFOUT of +3.40 dBm at tt and
++2.34 dBm at ss_hot, its worst (rows: at least +2 dBm at tt, 0 dBm at every
+corner), and +2.78 dBm in the worst of 20 mismatch samples at tt, where the
+sinker current spreads from 303 to 345 uA (sigma 12 uA). The model's IIP3 in
+band is at least +1.5 dBm at tt (row model_iip3_typical, +2.57 dBm), a bound
+that a slip in the sinker's bias breaks (+0.50 dBm). The buffer carries
+6.96 mA at tt and 5.62 mA at ss_hot after a power-down and wake-up (at least
+5 mA). lna_core alone, fed an ideal IBN of 210 uA, draws 6.85 to 7.97 mA
+(signoff/lna_core.toml, at least 6 and at most 8 mA).
 
-The sinker's effect is the IIP3 with its bias on, less with it off:
+The sinker's effect is the IIP3 with its bias on, less with it off, from the
+same transistor two-tone at -30 dBm a tone:
 
 | corner | IIP3 at D, on | at D, off | gain at D | IIP3 at RFOUT, on | at RFOUT, off | gain at RFOUT | sinker current |
 |---|---|---|---|---|---|---|---|
-| tt | +6.57 dBm | +4.36 dBm | 2.21 dB | +3.43 dBm | +2.29 dBm | 1.14 dB | 322 uA |
+| tt | +6.48 dBm | +4.36 dBm | 2.13 dB | +3.40 dBm | +2.29 dBm | 1.11 dB | 322 uA |
 | ss_cold | +5.10 | +2.13 | 2.97 | +2.87 | +0.88 | 1.99 | 204 |
-| ss_hot | +5.72 | +3.80 | 1.92 | +2.30 | +1.43 | 0.87 | 300 |
-| ff_hot | +8.16 | +6.48 | 1.69 | +3.48 | +3.09 | 0.39 | 529 |
-| ff_cold | +5.94 | +4.61 | 1.33 | +3.69 | +2.70 | 1.00 | 355 |
+| ss_hot | +5.79 | +3.80 | 1.99 | +2.34 | +1.43 | 0.91 | 300 |
+| ff_hot | +8.04 | +6.48 | 1.57 | +3.44 | +3.09 | 0.35 | 529 |
+| ff_cold | +5.93 | +4.61 | 1.31 | +3.69 | +2.70 | 0.99 | 355 |
 
 The project's targets for the sinker's gain, 3 dB at D and 2 dB at RFOUT at
 every corner, were missed by three recorded designs of its bias (see
 doc/failures.rst). They stay as stretch rows of the project's own, printed in
 every run and listed in signoff/pending.
+
+## Model
+
+model/meisink.va is a Verilog-A model of the whole amplifier with its pins,
+compiled by OpenVAF into build/model/. It has a series input network, a
+transconductance with a cubic term into a parallel drain tank, an output
+stage with its own cubic term and a clip at its sink current, an
+input-referred noise source, the supply current and a wake-up envelope that
+is a smooth function of V(PD) through two first-order states. The model bench
+(signoff bench `model`, meisink/modelbench.py) fits its parameters at every
+corner from runs of the extracted core and of the output stage alone made in
+the same run, sweeps two tones and compression across the band on the model,
+and compares the model's IIP3 at 2.14 GHz with a transistor two-tone.
+doc/datasheet.rst lists its equations, its fit errors and its limits.
 
 ## Layout
 
@@ -124,10 +143,11 @@ The project needs the machine's own tools and three Python packages:
 |---|---|
 | signoff | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
+| OpenVAF | compiles model/meisink.va for ngspice |
 | Magic, netgen, KLayout | DRC, LVS and extraction of lna_core, run by signoff |
 | a Python with the klayout module ($PYTHON_EXE) | layout/draw_core.py and layout/plot_core.py |
 | the SKY130 PDK under $PDK_ROOT | device models |
-| Python 3 with numpy, scikit-rf and pytest | measurement scripts and their tests (requirements.txt) |
+| Python 3 with numpy, scikit-rf, matplotlib and pytest | measurement and fitting scripts, plots and tests (requirements.txt) |
 
     make typical    # every bench at the typical corner, with its figures
     make check      # build, unit tests, the pending list and the whole sign-off run
@@ -135,9 +155,12 @@ The project needs the machine's own tools and three Python packages:
 Every target first makes build/venv from requirements.txt when it is missing
 or older, and runs with it, so these two commands need nothing else on a
 machine that has the tools above. `make sim BENCH=wake CORNER=ss_cold` runs one
-bench at one corner, and `make crossings` (outside CI, about 15 minutes) runs
-every bench at the crossings of the supply, temperature and passive ranges and
-rewrites doc/crossings.rst. CI runs `.ci/run`, which checks the tools and calls
+bench at one corner, and `make crossings` (outside CI) runs every bench at the
+crossings of the supply, temperature and passive ranges and rewrites
+doc/crossings.rst. After a whole run, `make plots` draws the datasheet's plots
+from it and `make views` collects the Touchstone files, the extracted netlist,
+the GDS, the compiled model with a card for every corner and an example
+testbench into build/views/. CI runs `.ci/run`, which checks the tools and calls
 `make check`. A SIGNOFF OPEN verdict means that everything that fails is on
 the list in signoff/pending; CI prints that list.
 
@@ -146,9 +169,10 @@ the list in signoff/pending; CI prints that list.
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a file, hand-written |
-| benches/ | one ngspice deck a bench |
-| meisink/ | measurement package (`python3 -m meisink`), see meisink/README.md |
+| benches/ | one ngspice deck a bench; benches/model/ holds the decks of the model bench |
+| model/ | the Verilog-A model and an example testbench for it |
+| meisink/ | measurement and fitting package (`python3 -m meisink`) and the model bench, see meisink/README.md |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | unit tests; cases/ holds the decks the tests write, faults/ the planted-bug patches |
 | layout/ | the drawing script of lna_core and its plot |
-| doc/ | design review, design failures, the crossings report (generated by doc/crossings.py) and the layout plot |
+| doc/ | datasheet, design review, design failures, the crossings report (generated by doc/crossings.py), the plots (generated by doc/plots.py and layout/plot_core.py) and the views script |
