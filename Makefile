@@ -71,7 +71,7 @@ check:
 typical: build
 	for bench in $(BENCHES); do signoff sim signoff/meisink.toml $$bench --corner tt || exit 1; done
 
-sim: $(VENV)/installed
+sim: $(VENV)/installed model
 	signoff sim signoff/meisink.toml $(BENCH) --corner $(CORNER)
 
 # outside CI: every bench once at the crossings of the ranges, about 10 min on 6 cores
