@@ -399,8 +399,8 @@ an IIP3 of at least 0 dBm.
 Stability
 ---------
 
-Rollett K and |Delta| from 0.1 to 10 GHz on the extracted core, with 50 ohm
-ports and the 150 fF load on RFOUT: K is at least 55.1 and |Delta| at most
+Rollett K and \|Delta\| from 0.1 to 10 GHz on the extracted core, with 50 ohm
+ports and the 150 fF load on RFOUT: K is at least 55.1 and \|Delta\| at most
 0.974 over the five corners, so the amplifier is unconditionally stable.
 
 Layout

@@ -313,7 +313,7 @@ resonance, so the match moves down in the band: S11 improves at its upper
 edge, where the schematic with the same Lg and Cex is tuned high, and the
 noise figure and S21 fall at 2.4 GHz, which also widens the S21 window. The
 capacitance on X shunts part of M1's current away from M2 near 2.4 GHz. K
-falls with the gain and |Delta| barely moves. Every figure keeps its row.
+falls with the gain and \|Delta\| barely moves. Every figure keeps its row.
 
 Follower off in its own fit bench
 ---------------------------------
