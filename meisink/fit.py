@@ -228,7 +228,7 @@ def fit_noise(frequency, nf_db, network, gm, rs=50.0):
     return {"en2": float(en2), "in2": float(in2)}
 
 
-def noise_figure_db(frequency, noise, network, gm, rs=50.0):
+def model_noise_figure_db(frequency, noise, network, gm, rs=50.0):
     voltage, current = noise_factor_terms(frequency, network, gm, rs)
     return 10 * np.log10(1 + noise["en2"] * voltage + noise["in2"] * current)
 

@@ -131,10 +131,7 @@ def printed(text, name):
 
 
 def _vector(plot, name):
-    vector = plot.vector(name)
-    if vector is None:
-        raise MeasurementError(f"{plot.path} holds no {name}")
-    return np.asarray(vector)
+    return np.asarray(plot.vector(name))
 
 
 def _record(run, name, vector):
@@ -190,12 +187,11 @@ def fit_small_signal(run):
     return network, core, follower, noise, reference
 
 
-def fit_core_cubic(run, network, core):
-    """c3 from the two-tone records at the drain, averaged over both levels."""
+def fit_core_cubic(drain_records, network, core):
+    """Complex c3 from the two-tone records at the drain, averaged over both levels."""
     estimates = []
-    for name, pin in zip(("transistor_lo.raw", "transistor_hi.raw"), LEVELS):
-        record = _two_tone(run, name, "v(xdut.d)", pin)
-        gain = fit.drain_gain([F1, F2, 2 * F1 - F2, 2 * F2 - F1], network | core)
+    gain = fit.drain_gain([F1, F2, 2 * F1 - F2, 2 * F2 - F1], network | core)
+    for record in drain_records:
         amplitudes = record.amplitudes
         control = -amplitudes[:2] / gain[:2]
         estimates.append(fit.cubic_coefficient(control, amplitudes[2:], -gain[2:]))
@@ -232,9 +228,8 @@ def fit_wake_and_supply(run):
     return fit.fit_wake(settle), supply_figures, settle
 
 
-def sinker_figures(run, output, drain):
+def sinker_figures(run, text, output, drain):
     """IIP3 with the sinker's bias off, and the sinker's gain, at RFOUT and at D."""
-    text = (run / "transistor_twotone.log").read_text(errors="replace")
     figures = {"sinker_ua": printed(text, "sinker_ua")}
     for suffix, vector, on in (("", "v(rfout)", output), ("_d", "v(xdut.d)", drain)):
         off = _two_tone(run, "transistor_off.raw", vector, LEVELS[0])
@@ -308,31 +303,28 @@ def model_figures(run, transistor_iip3, reference):
 
 
 def transistor_runs(run):
-    texts = simulate_all(run, [
+    return simulate_all(run, [
         ("transistor_twotone.sp", ["transistor_lo.raw"]),
         ("transistor_twotone_hi.sp", ["transistor_hi.raw"]),
         ("transistor_nosinker.sp", ["transistor_off.raw"]),
         ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw", "transistor_zout.raw"]),
         ("transistor_wake.sp", ["transistor_wake.raw"]),
     ])
-    follower_run(run, texts[0])
 
 
-def follower_run(run, text):
+def follower_run(run, text, drain_lower):
     """The output stage alone, driven at the drain's bias and tone amplitude of the whole run."""
     drain_v = printed(text, "drain_v")
-    _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(xdut.d)")
-    drain_tones = _two_tone(run, "transistor_lo.raw", "v(xdut.d)", LEVELS[0]).amplitudes[:2]
+    drain_tones = drain_lower.amplitudes[:2]
     (run / "follower_drive.spice").write_text(
         f".param drain_v={drain_v:.6g}\n.param vtone_lo={np.mean(np.abs(drain_tones)):.6g}\n"
     )
     simulate(run, "follower_twotone.sp", ["follower_lo.raw", "follower_hi.raw"])
 
 
-def fit_model(run):
-    text = (run / "transistor_twotone.log").read_text(errors="replace")
+def fit_model(run, text, drain_records):
     network, core, follower, noise, reference = fit_small_signal(run)
-    core_cubic = fit_core_cubic(run, network, core)
+    core_cubic = fit_core_cubic(drain_records, network, core)
     follower_cubic = fit_follower_cubic(run, follower)
     c3, tc3 = fit.all_pass_cubic(core_cubic, CENTER)
     b3, tb3 = fit.all_pass_cubic(follower_cubic, CENTER)
@@ -366,14 +358,16 @@ def model_runs(run):
 
 def run_bench(root, run):
     prepare(root, run)
-    transistor_runs(run)
-    reference, notes = fit_model(run)
+    text = transistor_runs(run)[0]
+    records = ("transistor_lo.raw", "transistor_hi.raw")
+    transistor, _ = _checked_pair(run, records, "v(rfout)")
+    drain_records = _checked_pair(run, records, "v(xdut.d)")
+    follower_run(run, text, drain_records[0])
+    reference, notes = fit_model(run, text, drain_records)
     model_runs(run)
-    transistor, _ = _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(rfout)")
-    drain, _ = _checked_pair(run, ("transistor_lo.raw", "transistor_hi.raw"), "v(xdut.d)")
     figures, iip3, compression = model_figures(run, transistor.iip3_dbm, reference)
-    figures["transistor_iip3_d_dbm"] = drain.iip3_dbm
-    figures |= sinker_figures(run, transistor, drain)
+    figures["transistor_iip3_d_dbm"] = drain_records[0].iip3_dbm
+    figures |= sinker_figures(run, text, transistor, drain_records[0])
     figures |= notes
     sweep = {"frequency": list(SWEEP_FREQUENCIES), "iip3_dbm": iip3, "p1db_dbm": compression}
     (run / "model_sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")

@@ -102,7 +102,7 @@ def test_cubic_rejects_nan():
 
 @pytest.mark.parametrize("en2, in2", [(2e-19, 3e-24), (5e-19, 0.0), (0.0, 8e-24)])
 def test_noise_recovered(en2, in2):
-    nf_db = fit.noise_figure_db(FREQUENCY, {"en2": en2, "in2": in2}, NETWORK, TANK["gm"])
+    nf_db = fit.model_noise_figure_db(FREQUENCY, {"en2": en2, "in2": in2}, NETWORK, TANK["gm"])
     noise = fit.fit_noise(FREQUENCY, nf_db, NETWORK, TANK["gm"])
     assert noise["en2"] == pytest.approx(en2, rel=1e-6, abs=1e-24)
     assert noise["in2"] == pytest.approx(in2, rel=1e-6, abs=1e-30)

@@ -55,7 +55,8 @@ Every figure below comes from one whole sign-off run,
 `signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
 of revision 2ab9e8a, whose table is left in build/signoff/meisink/spec/table.md.
 Later revisions up to this one change documents, plots, the tool check of
-.ci/run and a make prerequisite only. lna_core is simulated from its
+.ci/run, a make prerequisite and the model bench's code, which gives the same
+figures at tt from the same records. lna_core is simulated from its
 extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
 carried outside it as named estimates. lna_bias and
 lna_buffer are simulated from their schematics with junction areas and
