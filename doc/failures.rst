@@ -188,8 +188,9 @@ and against the 2 dB row at RFOUT (twotone bench, gain at D in dB):
 
 The last design, drawn and extracted with the push-pull output stage, gives
 2.21, 2.97, 1.92, 1.69 and 1.33 dB at D and 1.14, 1.99, 0.87, 0.39 and
-1.00 dB at RFOUT in the same order of corners (twotone bench). The same
-records, now made by the model bench from decks of its own, give 2.13, 2.97,
+1.00 dB at RFOUT in the same order of corners (twotone bench, CI run of
+revision 0ae6e7d). The same records, now made by the model bench from decks of its own
+(CI run of revision 2ab9e8a), give 2.13, 2.97,
 1.99, 1.57 and 1.31 dB at D and 1.11, 1.99, 0.91, 0.35 and 0.99 dB at RFOUT;
 the IIP3 with the sinker's bias on moves by up to 0.12 dB between the two
 benches. They run the same circuit and tones and differ only in the order of
@@ -326,6 +327,9 @@ capacitances only (0.0155 V/V, 88 degrees). The fitted follower cubic was then
 meaningless, and the model's IIP3 at 2.14 GHz missed the transistors' by
 3.1 dB at ff_cold. The offset of the sine is now the drain's bias, and the
 stage's gain in that bench is 0.79 V/V, as in the whole amplifier.
+Runs: ``signoff sim signoff/meisink.toml model --corner ss_hot,ff_cold`` on
+revision d14d040, and the same records fitted again with the mended deck of
+revision 399a832.
 
 Clip of the model added IM3
 ---------------------------
@@ -334,7 +338,9 @@ The model's clips at the core current and at the follower's sink were first of
 eighth order, x / (1 + (x/L)^8)^(1/8). At -25 dBm a tone, the core's peak
 current reached half of its limit, and the clip's ninth-order term added IM3
 near that of the fitted cubic: the model's IM3 slope was 2.2 dB/dB at tt.
-Clips of sixteenth order leave the slope at 2.9 to 3.0 dB/dB.
+Clips of sixteenth order leave the slope at 2.9 to 3.0 dB/dB. Runs: the model
+bench at tt on the working tree before revision d14d040, before and after the
+change of order.
 
 Real cubics with the wrong relative phase
 -----------------------------------------
@@ -344,6 +350,8 @@ in phase or in antiphase only, while the transistors' core products lie up to
 37 degrees from that (143 degrees at ff_cold). Each cubic now acts on its input
 through a first-order all-pass whose time constant gives its products the
 measured phase at 2.14 GHz, so the two add as they do in the transistors.
+Runs: the fits of the model bench at tt, ss_hot and ff_cold on the records of
+revision d14d040; the all-pass came with revision 399a832.
 
 Follower gain and output resistance from the gain alone
 -------------------------------------------------------
@@ -352,7 +360,9 @@ Fitted to the drain-to-output transfer only, the follower's gain and output
 resistance trade against each other, since the load is nearly real: the fit
 gave 1.2 to 2.6 V/V behind 26 to 120 ohm over the corners. The model bench now
 measures the output impedance with the input terminated, takes the output
-resistance from it (3 to 6 ohm) and fits only the gain (0.85 V/V).
+resistance from it (3 to 6 ohm) and fits only the gain (0.85 V/V). Runs: the
+same fits on the records of revision d14d040, and the model bench of revision
+399a832 at ff_cold and ss_hot.
 
 Integration step of the model's two-tone
 ----------------------------------------
@@ -360,7 +370,9 @@ Integration step of the model's two-tone
 At the 8 ps step of the transistor two-tone, the model's IIP3 moved by up to
 0.3 dB with the all-pass time constant, which cannot change it in theory. At
 4 ps it stays within 0.02 dB of a 1 ps run, so the model's two-tone runs at
-4 ps. The transistor records stay at 8 ps, which the IM3 slope check covers.
+4 ps. The transistor records stay at 8 ps, which the IM3 slope check covers. Runs:
+tests/cases/model_known.sp at 8, 4, 2 and 1 ps with the model of revision
+399a832.
 
 CI over 30 minutes with the model bench
 ---------------------------------------
