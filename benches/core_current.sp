@@ -8,7 +8,7 @@ VPD pd 0 0
 IBN vdd ibn 210u
 
 * sinker's bias off, so that Ld carries M1's current alone
-VPBIAS pbias vdd 0
+VVCP vcp 0 0
 VIBP ibp vdd 0
 
 * gate resistances of the level above, and the inductors
@@ -17,7 +17,7 @@ RGATE_MP pg pgm 2.7
 XLD vdd d ind_q10 l=8n
 XLS s 0 ind_q10 l=0.85n
 
-XDUT g gm1 s d ibn ibp pbias pg pgm pd vdd 0 lna_core
+XDUT g gm1 s d ibn ibp vcp pg pgm pd vdd 0 lna_core
 
 .control
 save l.xld.l1#branch

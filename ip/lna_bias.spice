@@ -1,4 +1,4 @@
-.subckt lna_bias PD PDB IBN IBP PBIAS IBB VDD VSS
+.subckt lna_bias PD PDB IBN IBP VCP IBB VDD VSS
 
 * junction areas from the finger count, with a 0.29 um diffusion:
 * ad = as = int((nf+1)/2)*w/nf*0.29, pd = ps = 2*int((nf+1)/2)*(w/nf+0.29)
@@ -34,13 +34,15 @@ xmibpcas4 IBP ncopy ibpunit4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1
 xmibp5 ibpunit5 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ unit
 xmibpcas5 IBP ncopy ibpunit5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
 
-* sinker bias clamp
-* IBP, the drain of the sinker's bias device in the core, sits one nmos vgs below VDD,
-* as X sits one vgs of M2 below the cascode's gate. xmsinkfeed, one finger of the bias
-* device's size, closes the loop and carries 6 to 13% of IBP through the clamp.
-xmsinkfeed PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of xmd
-xmclamp PBIAS PDB IBP VSS sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, vgs within 0.1 V of M2's at about 2 uA
-xmoffpbias PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch; IBP tied to VDD also stops the sinker
+* sinker cascode gate
+* VCP sits one drop below VDD less the vsg of a diode at mpc's current density,
+* so mp and the bias device keep about that drop across them at every corner
+xmvcpen vcpsw PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, no current with PD high
+xrvcp vcpsw vcptop VSS sky130_fd_pr__res_high_po w=0.35 l=84 $ the drop
+xmvcpdiode vcptop VCP VCP VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mpc's density at one unit
+xmvcpunit VCP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one ibp unit, uncascoded
+xmoffvcp VCP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xmoffibp IBP PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
 * vgs over r leg
 * xmvgs takes its bias from the reference, so the leg has no zero-current
@@ -83,7 +85,7 @@ xminvn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * estimated wire load
 cw_ibn IBN VSS 20f
 cw_ibp IBP VSS 20f
-cw_pbias PBIAS VSS 20f
+cw_vcp VCP VSS 20f
 cw_ibb IBB VSS 20f
 cw_pdb PDB VSS 20f
 

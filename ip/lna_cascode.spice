@@ -6,8 +6,8 @@
 * input device, 40 x 4 um at about 9 mA: gm for noise, overdrive for linearity
 XM1 X GM1 S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=23.2 pd=171.6 ps=171.6
 
-* cascode, 40 x 3 um: less capacitance on X
-XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=17.4 pd=131.6 ps=131.6
+* cascode, 80 x 3 um: twice the width lowers the swing on X, which the sinker sees
+XM2 D CG X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=80 ad=34.8 as=34.8 pd=263.2 ps=263.2
 
 * gate-source extension, sets the input Q and the match
 XCEX G S sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -16,7 +16,7 @@ XLG LGIN G ind_q10 l=5.6n $ retuned for the drawn core's capacitance on G and PG
 XLS S VSS ind_q10 l=0.85n
 XLD VDD D ind_q10 l=8n
 
-XCORE G GM1 S D IBN IBP PBIAS PG PGM PD VDD VSS lna_core
+XCORE G GM1 S D IBN IBP VCP PG PGM PD VDD VSS lna_core
 
 * estimated gate resistance of the drawn fingers, which neither the kit's models nor a
 * capacitance-only extraction carry: poly 48 ohm/sq distributed over fingers contacted at
@@ -25,7 +25,7 @@ XCORE G GM1 S D IBN IBP PBIAS PG PGM PD VDD VSS lna_core
 RGATE_M1 G GM1 4.6
 * mp, 80 x 5 um: 1.7 + 1.0 ohm
 RGATE_MP PG PGM 2.7
-XBIAS PD PDB IBN IBP PBIAS IBB VDD VSS lna_bias
+XBIAS PD PDB IBN IBP VCP IBB VDD VSS lna_bias
 XBUFFER D RFOUT IBB PD VDD VSS lna_buffer
 
 * estimated wire loads

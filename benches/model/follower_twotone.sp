@@ -16,12 +16,11 @@ RDRIVE drive2 in 200
 RLOAD out 0 50
 CMIXER out 0 150f
 
-XBIAS pd pdb ibn ibp pbias ibb vdd 0 lna_bias
+XBIAS pd pdb ibn ibp vcp ibb vdd 0 lna_bias
 XBUFFER in out ibb pd vdd 0 lna_buffer
 * the core's bias ports, which the follower does not use
 RIBN ibn vdd 1k
 RIBP ibp vdd 1k
-RPBIAS pbias vdd 1k
 
 .control
 save v(in) v(out)
