@@ -31,16 +31,20 @@ xmibp3 ibpunit3 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.
 xmibpcas3 IBP ncopy ibpunit3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
 xmibp4 ibpunit4 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ unit
 xmibpcas4 IBP ncopy ibpunit4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
-xmibp5 ibpunit5 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ unit
-xmibpcas5 IBP ncopy ibpunit5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
 
 * sinker cascode gate
-* VCP sits one drop below VDD less the vsg of a diode at mpc's current density,
-* so mp and the bias device keep about that drop across them at every corner
+* VCP is one drop below VDD less the vsg of a diode at mpc's current density, so mp
+* and the sinker's bias device keep that drop across them. the drop comes from the
+* vgs/r leg's current, which holds it at 0.38 to 0.42 V over the corners where the
+* reference's own current would spread it from 0.21 to 0.33 V.
 xmvcpen vcpsw PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, no current with PD high
-xrvcp vcpsw vcptop VSS sky130_fd_pr__res_high_po w=0.35 l=84 $ the drop
-xmvcpdiode vcptop VCP VCP VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mpc's density at one unit
-xmvcpunit VCP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one ibp unit, uncascoded
+xrvcp vcpsw vcptop VSS sky130_fd_pr__res_high_po w=0.35 l=41 $ the drop, about 40 kohm
+xmvcpdiode vcptop VCP VCP VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mpc's density at 1 uA
+xmvcpunit VCP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ a fifth of an ibp unit
+xmvcpcopy vcpmirror pibb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half of xmpibb, about 8 uA
+xmvcpmirror vcpmirror vcpmirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmvcpsink vcptop vcpmirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoffvcpmirror vcpmirror PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xmoffvcp VCP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xmoffibp IBP PDB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
