@@ -31,10 +31,16 @@ PITCH_SD = 0.29  # source and drain stripe, one licon wide
 STRAP = (0.2, 0.53)  # gate strap, above the channel end
 PAD = (0.76, 1.09)  # dummy gate pad, beyond the strap
 
-# sinker bias devices: edit here when the bias network changes
-SINKER_BIAS = {
-    "XMD": {"w": 5.0, "l": 0.15, "fingers": 6, "drain": "IBP", "gate": "PBIAS"},
+# sizes still open to retuning: edit here when the schematic changes
+CASCODE_FINGERS = 80  # XM2, 3 um fingers
+SINKER_FINGERS = 80  # XMP, 5 um fingers
+SINKER = {
+    "XMPC": {"fingers": 20},  # 5 um fingers, in pairs inside Mp's units
+    "XMD": {"fingers": 8},  # 5 um fingers, in pairs among Mp's units
+    "XMDC": {"fingers": 2},  # 5 um fingers, beside the row
     "XRB": {"w": 0.69, "l": 36.35},
+    "XRPH": {"segments": 7, "w": 5.73, "l": 0.53},
+    "XCVCP": {"w": 30.0, "l": 30.0},
 }
 
 
@@ -99,12 +105,13 @@ class Drawing:
 class Row:
     """One diffusion with vertical fingers. gates names each finger's gate net and regions each
     source or drain stripe's net, left to right. A finger whose gate and both stripes share a net
-    is a dummy: it gets its own gate pad beyond the strap, tied to its outer stripe."""
+    is a dummy: it gets its own gate pad beyond the strap, tied to its outer stripe. The stripes of a
+    bare net carry li alone, with met1 only where a bar lands, to keep the net's sidewall capacitance low."""
 
-    def __init__(self, drawing, kind, x0, y0, w, l, gates, regions, straps=("top", "bottom")):
+    def __init__(self, drawing, kind, x0, y0, w, l, gates, regions, straps=("top", "bottom"), bare=()):
         assert len(regions) == len(gates) + 1
         self.d, self.kind, self.x0, self.y0, self.w, self.l = drawing, kind, x0, y0, w, l
-        self.gates, self.regions, self.straps = gates, regions, straps
+        self.gates, self.regions, self.straps, self.bare = gates, regions, straps, bare
         self.pitch = l + PITCH_SD
         self.x1 = x0 + len(gates) * l + len(regions) * PITCH_SD
         self.y1 = y0 + w
@@ -151,8 +158,9 @@ class Row:
             x = self.region_x(index)
             d.rect("li", x - 0.085, self.y0 + 0.02, x + 0.085, self.y1 - 0.02)
             d.cuts("licon", 0.17, 0.17, x - 0.085, self.y0 + 0.1, x + 0.085, self.y1 - 0.1)
-            d.cuts("mcon", 0.17, 0.19, x - 0.085, self.y0 + 0.1, x + 0.085, self.y1 - 0.1)
-            d.rect("m1", x - 0.13, self.y0 + 0.04, x + 0.13, self.y1 - 0.04)
+            if self.regions[index] not in self.bare:
+                d.cuts("mcon", 0.17, 0.19, x - 0.085, self.y0 + 0.1, x + 0.085, self.y1 - 0.1)
+                d.rect("m1", x - 0.13, self.y0 + 0.04, x + 0.13, self.y1 - 0.04)
 
         # fingers, reaching their strap or their dummy pad
         for index in range(len(self.gates)):
@@ -232,6 +240,9 @@ class Row:
         xs = [self.region_x(index) for index, each in enumerate(self.regions) if each == net]
         box = d.rect("m2", min(xs) - 0.2, y1, max(xs) + 0.2, y2)
         for x in xs:
+            if net in self.bare:
+                d.rect("mcon", x - 0.085, (y1 + y2) / 2 - 0.085, x + 0.085, (y1 + y2) / 2 + 0.085)
+                d.rect("m1", x - 0.13, y1, x + 0.13, y2)
             d.cuts("via", 0.15, 0.17, x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085)
             if via2:
                 d.cuts("via2", 0.2, 0.2, x - 0.1, y1 + 0.085, x + 0.1, y2 - 0.085)
@@ -321,36 +332,68 @@ def high_po(drawing, x1, y1, w, l, vertical=True, implants=True):
     return heads
 
 
-# Sinker bias devices
+# Sinker
 
-def sinker_pattern(units, bias_units):
-    """Which two-finger units of the sinker row belong to the bias diode, spread symmetrically about the centre."""
-    return {round((k + 0.5) * units / bias_units - 0.5) for k in range(bias_units)}
+def spread(slots, count):
+    """count of the slots, spread evenly and mirrored about the centre. An odd count puts one
+    on the slot just right of the centre when slots is even."""
+    half = {math.floor((k + 0.5) * slots / count) for k in range(count // 2)}
+    chosen = half | {slots - 1 - slot for slot in half}
+    if count % 2:
+        chosen.add(slots // 2)
+    return chosen
 
 
 def sinker_row(d, x0, y0):
-    """Mp and its bias diode in one diffusion: two-finger units with the drain inside and VDD outside,
-    and a dummy at each end."""
-    diode = SINKER_BIAS["XMD"]
-    bias_units = diode["fingers"] // 2
-    units = 40 + bias_units  # Mp's 80 fingers in pairs
-    chosen = sinker_pattern(units, bias_units)
+    """Mp, its cascode Mpc and the bias device Md in one diffusion, in units with VDD outside and a
+    dummy at each end. An Mp unit is two fingers about a PX drain, a cascode unit puts two Mpc fingers
+    between the two PX drains of an Mp unit, so PX stays in the diffusion there, and a bias unit is two
+    Md fingers about a DX drain."""
+    pairs = SINKER_FINGERS // 2
+    bias = spread(pairs + SINKER["XMD"]["fingers"] // 2, SINKER["XMD"]["fingers"] // 2)
+    cascoded = spread(pairs, SINKER["XMPC"]["fingers"] // 2)
     gates, regions = ["VDD"], ["VDD", "VDD"]
-    for unit in range(units):
-        gates += [diode["gate"]] * 2 if unit in chosen else ["PGM"] * 2
-        regions += [diode["drain"] if unit in chosen else "X", "VDD"]
+    pair = 0
+    for slot in range(pairs + len(bias)):
+        if slot in bias:
+            gates += ["IBP", "IBP"]
+            regions += ["DX", "VDD"]
+            continue
+        if pair in cascoded:
+            gates += ["PGM", "VCP", "VCP", "PGM"]
+            regions += ["PX", "X", "PX", "VDD"]
+        else:
+            gates += ["PGM", "PGM"]
+            regions += ["PX", "VDD"]
+        pair += 1
     gates.append("VDD")
     regions.append("VDD")
-    return Row(d, "pfet", x0, y0, diode["w"], diode["l"], gates, regions)
+    return Row(d, "pfet", x0, y0, 5.0, 0.15, gates, regions, bare=("X", "PX", "DX"))
 
 
-def bias_resistor(d, x0, y0, bias_bus, cn_head, bottom):
-    """Rb upright: its PBIAS head up on met4 to the bias bus, its CN head along the bottom edge to a head of Rph."""
-    device = SINKER_BIAS["XRB"]
-    low, high = high_po(d, x0, y0, device["w"], device["l"])
+def bias_cascode(d, x0, y0):
+    """Mdc on its own diffusion, its DX sources outside, strapped at the bottom only."""
+    fingers = SINKER["XMDC"]["fingers"]
+    regions = [("DX", "IBP")[index % 2] for index in range(fingers + 1)]
+    return Row(d, "pfet", x0, y0, 5.0, 0.15, ["VCP"] * fingers, regions, straps=("bottom",))
+
+
+def ties(d, row, net, track):
+    """m1 from each of the net's bottom strap pieces down to an m2 track, with a via1 there."""
+    for each, side, px1, py1, px2, py2 in row.pieces:
+        if each == net and side == "bottom":
+            d.rect("m1", px1, track[0], px2, py2)
+            d.cuts("via", 0.15, 0.17, px1 + 0.055, track[0] + 0.085, px2 - 0.055, track[1] - 0.085)
+
+
+def bias_resistor(d, x0, top, ibp_track, cn_head, bottom):
+    """Rb upright with its body ending at top: its IBP head up on met4 to the IBP track, its CN head
+    along the bottom edge to a head of Rph."""
+    device = SINKER["XRB"]
+    low, high = high_po(d, x0, top - device["l"] - 4.16, device["w"], device["l"])
     d.stack("m1", "m4", *high)
-    d.rect("m4", high[0], high[1], high[2], bias_bus[3])
-    d.stack("m2", "m4", high[0], bias_bus[1], high[2], bias_bus[3])
+    d.rect("m4", high[0], high[1], high[2], ibp_track[1])
+    d.stack("m2", "m4", high[0], ibp_track[0], high[2], ibp_track[1])
     d.stack("m1", "m2", *low)
     d.rect("m2", low[0], bottom, low[2], low[3])
     d.rect("m2", cn_head[0], bottom, low[2], bottom + 0.6)
@@ -362,18 +405,17 @@ def bias_resistor(d, x0, y0, bias_bus, cn_head, bottom):
 def draw(d):
     xn, base = 10.0, 50.0  # M1's left diffusion edge and its bottom
 
-    # cascode: M1 in two halves about the replica, M2 above, switches beside M2
+    # cascode: M1 in two halves about the replica, M2 above from M1's left end toward the sinker
     half = ["S"] + ["GM1"] * 20 + ["S"], ["S", "S"] + ["X", "S"] * 10 + ["S"]
     left = Row(d, "nfet", xn, base, 4.0, 0.15, *half)
     centre = Row(d, "nfet", left.x1 + 0.8, base, 4.0, 0.15, ["VSS", "IBN", "IBN"], ["VSS", "VSS", "IBN", "IBN"])
     right = Row(d, "nfet", centre.x1 + 0.8, base, 4.0, 0.15, *half)
     m1_right = right.x1
-    cascode_width = 42 * 0.15 + 43 * PITCH_SD
-    cascode = Row(d, "nfet", snap(xn + (m1_right - xn - cascode_width) / 2), base + 6.6, 3.0, 0.15,
-                  ["D"] + ["CG"] * 40 + ["D"], ["D", "D"] + ["X", "D"] * 20 + ["D"])
+    cascode = Row(d, "nfet", xn + 2.19, base + 6.6, 3.0, 0.15, ["D"] + ["CG"] * CASCODE_FINGERS + ["D"],
+                  ["D", "D"] + ["X", "D"] * (CASCODE_FINGERS // 2) + ["D"])
     pull_down = Row(d, "nfet", xn - 1.2, base + 7.6, 1.0, 0.5, ["PD"], ["VSS", "IBN"], straps=("top",))
-    gate_switch_n = Row(d, "nfet", m1_right - 0.75, base + 7.2, 2.0, 0.15, ["PD"], ["CG", "VSS"], straps=("top",))
-    inner = (xn - 1.9, base - 1.65, m1_right + 1.9, base + 11.25)
+    gate_switch_n = Row(d, "nfet", cascode.x1 + 1.44, base + 7.2, 2.0, 0.15, ["PD"], ["CG", "VSS"], straps=("top",))
+    inner = (xn - 1.9, base - 1.65, gate_switch_n.x1 + 1.92, base + 11.25)
     nring = ring(d, "p", *inner)
 
     for row in (left, right):
@@ -456,29 +498,48 @@ def draw(d):
     cdq = mim(d, high[2] + 1.49, base + 13.5, 49.0, 49.0)
     d.rect("m4", high[0], high[1], cdq["top"][0] + 0.5, high[3])
     d.rect("m3", cdec["bottom"][2], base + 45.0, cdq["bottom"][0], base + 55.0)
-    right_edge = cdq["bottom"][2]
 
-    # sinker: XMCGP, Mp with its bias device, in one n-well ring
-    xp, yp = m1_right + 1.9 + 0.41 + 2.5 + 4.49, base + 3.0
+    # sinker: XMCGP, then Mp's row with Mpc and Md inside it, then Mdc, in one n-well ring
+    xp, yp = nring[2] + 6.49, base + 3.0
     sinker = sinker_row(d, xp, yp)
+    bias_cascode_row = bias_cascode(d, sinker.x1 + 0.8, yp)
     gate_switch_p = Row(d, "pfet", xp - 3.2, yp, 5.0, 0.15, ["PD", "PD"], ["VDD", "CG", "VDD"], straps=("bottom",))
-    pinner = (xp - 3.9, yp - 1.65, sinker.x1 + 1.0, yp + 6.65)
-    ring(d, "n", *pinner)
+    pinner = (xp - 3.9, yp - 2.3, bias_cascode_row.x1 + 0.8, yp + 6.65)
+    pring = ring(d, "n", *pinner)
+    right_edge = max(cdq["bottom"][2], pring[2])
 
-    sinker.bar("X", 0.25, 1.95)
-    bias = sinker.bar(SINKER_BIAS["XMD"]["drain"], 2.2, 2.8, via2=False)
-    sinker.bar("VDD", 3.05, 4.75)
+    # X, PX and DX low in the row, VDD above; no plate over PX
+    sinker.bar("X", 0.25, 1.35)
+    sinker.bar("PX", 1.8, 2.2, via2=False)
+    dx_bar = sinker.bar("DX", 2.65, 3.05, via2=False)
+    sinker.bar("VDD", 3.5, 4.75)
     pgm_end = max(px2 for net, side, px1, py1, px2, py2 in sinker.pieces if net == "PGM")
     sinker.gate_bus("PGM", xp - 1.0, pgm_end)
     d.rect("m2", xp - 1.0, base + 0.9, xp - 0.6, yp + 5.53)
     d.stack("m2", "m4", xp - 1.2, base + 0.9, xp - 0.4, base + 1.6)
 
+    # IBP and VCP tracks under the row, out to the right edge
+    ibp_track = (yp - 1.25, yp - 0.85)
+    vcp_track = (yp - 1.9, yp - 1.5)
+    for net, track in (("IBP", ibp_track), ("VCP", vcp_track)):
+        first = min(px1 for each, side, px1, py1, px2, py2 in sinker.pieces if each == net)
+        d.rect("m2", first, track[0], right_edge, track[1])
+        ties(d, sinker, net, track)
+    ties(d, bias_cascode_row, "VCP", vcp_track)
+
+    # Mdc: DX from the row's bar, IBP down to its track
+    cascode_dx = bias_cascode_row.bar("DX", 2.65, 3.05, via2=False)
+    d.rect("m2", dx_bar[2], dx_bar[1], cascode_dx[0], dx_bar[3])
+    cascode_ibp = bias_cascode_row.bar("IBP", 0.25, 1.35, via2=False)
+    d.rect("m2", cascode_ibp[0], ibp_track[0], cascode_ibp[2], cascode_ibp[3])
+
     # X from the cascode to the sinker, short and wide
-    d.rect("m3", sinker.x0 - 0.1, yp + 0.25, sinker.x1 + 0.1, yp + 1.95)
-    d.rect("m3", cascode.x1, base + 2.25, sinker.x0 + 0.5, yp + 1.95)
+    x_end = max(sinker.region_x(index) for index, net in enumerate(sinker.regions) if net == "X")
+    d.rect("m3", sinker.x0 - 0.1, yp + 0.25, x_end + 0.2, yp + 1.35)
+    d.rect("m3", cascode.x1, base + 2.25, sinker.x0 + 0.5, yp + 1.35)
 
     # VDD plate, out to the right
-    d.rect("m3", sinker.x0 - 0.1, yp + 3.05, right_edge, yp + 4.75)
+    d.rect("m3", sinker.x0 - 0.1, yp + 3.5, right_edge, yp + 4.75)
     d.stack("m1", "m3", pinner[2], yp + 3.95, pinner[2] + 0.41, yp + 4.75)
 
     # XMCGP: VDD to the ring, CG on met3 to M2's gate, PD from the gap
@@ -498,15 +559,6 @@ def draw(d):
     d.rect("m2", pd_x[0], py1, pd_x[1], pd_track[1])
     d.rect("m2", xn - 6.2, pd_track[0], pd_x[1], pd_track[1])
 
-    # IBP along its bar to the right edge; PBIAS from the bias device's top straps over the ring
-    d.rect("m2", bias[0], bias[1], right_edge, bias[3])
-    pbias = (sinker.y1 + 0.85, sinker.y1 + 1.25)
-    pieces = [piece for piece in sinker.pieces if piece[0] == "PBIAS" and piece[1] == "top"]
-    for net, side, px1, py1, px2, py2 in pieces:
-        d.rect("m1", px1 + 0.1, py1, px2 - 0.1, pbias[1])
-        d.cuts("via", 0.15, 0.17, px1 + 0.1 + 0.055, pbias[0] + 0.085, px2 - 0.1 - 0.055, pbias[1] - 0.085)
-    pbias_bus = d.rect("m2", pieces[0][2], pbias[0], right_edge, pbias[1])
-
     # Cex under M1 with S below it, Cc beside it, G on met4 between them
     cex = mim(d, xn + 3.575, base - 19.0, 15.0, 15.0)
     cc = mim(d, cex["capm"][2] + 1.9, base - 42.0, 38.0, 38.0)
@@ -522,30 +574,48 @@ def draw(d):
     d.stack("m1", "m4", *low)
     d.rect("m4", low[0], low[1], cex["top"][0] + 0.5, low[3])
 
-    # Rph beside Cc: seven segments, CN on the left heads, PG on the right
-    rph_x = cc["bottom"][2] + 1.5
+    # Rph beside Cc, hanging from the channel: CN on the left heads, PG on the right
+    phase = SINKER["XRPH"]
+    pitch = phase["w"] + 0.4
+    rph_x, rph_y = cc["bottom"][2] + 1.5, base - 3.49 + 0.4 - phase["segments"] * pitch
     tops = []
-    for n in range(7):
-        y = base - 46.0 + n * 6.13
-        cn_head, pg_head = high_po(d, rph_x, y, 5.73, 0.53, vertical=False, implants=False)
+    for n in range(phase["segments"]):
+        cn_head, pg_head = high_po(d, rph_x, rph_y + n * pitch, phase["w"], phase["l"], vertical=False, implants=False)
         d.stack("m1", "m3", *cn_head)
         d.stack("m1", "m3", *pg_head)
         tops.append((cn_head, pg_head))
-    rph_box = (rph_x, base - 46.0, rph_x + 0.53 + 4.16, y + 5.73)
+    rph_box = (rph_x, rph_y, rph_x + phase["l"] + 4.16, rph_y + phase["segments"] * pitch - 0.4)
     for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
         d.rect(layer, rph_box[0] - margin, rph_box[1] - margin, rph_box[2] + margin, rph_box[3] + margin)
-    d.rect("m3", cc["bottom"][2] - 0.5, base - 46.0, tops[0][0][2], tops[-1][0][3])
+    d.rect("m3", cc["bottom"][2] - 0.5, rph_y, tops[0][0][2], tops[-1][0][3])
+    rb_top = base - 1.69
+    bottom = min(rph_y, rb_top - SINKER["XRB"]["l"] - 4.16) - 2.5
     pg_x = (tops[0][1][0], tops[0][1][2])
-    d.rect("m3", pg_x[0], base - 47.5, pg_x[1], tops[-1][1][3])
+    d.rect("m3", pg_x[0], bottom + 1.0, pg_x[1], tops[-1][1][3])
 
     # PGM along the channel above Cc, down beside PG
     pgm_x = (pg_x[1] + 0.6, pg_x[1] + 1.6)
     d.rect("m4", xp - 1.2, base - 2.5, xp - 0.4, base + 1.6)
     d.rect("m4", xp - 1.2, base - 2.5, pgm_x[1], base - 1.5)
-    d.rect("m4", pgm_x[0], base - 47.5, pgm_x[1], base - 1.5)
+    d.rect("m4", pgm_x[0], bottom + 1.0, pgm_x[1], base - 1.5)
 
-    # Rb right of Rph
-    bias_resistor(d, pgm_x[1] + 8.0, base - 42.2, pbias_bus, tops[0][0], base - 48.5)
+    # Rb right of Rph, up to the IBP track
+    rb_x = pgm_x[1] + 1.2
+    bias_resistor(d, rb_x, rb_top, ibp_track, tops[0][0], bottom)
+
+    # Cvcp under the sinker: VCP down from its track on met4, VSS along the channel from the cascode's ring
+    size = SINKER["XCVCP"]
+    cvcp = mim(d, rb_x + SINKER["XRB"]["w"] + 2.0, base - 4.0 - size["l"], size["w"], size["l"])
+    vcp_x = snap((cvcp["top"][0] + cvcp["top"][2]) / 2)
+    d.stack("m2", "m4", vcp_x - 0.4, vcp_track[0], vcp_x + 0.4, vcp_track[1])
+    d.rect("m4", vcp_x - 0.4, cvcp["top"][3] - 0.5, vcp_x + 0.4, vcp_track[1])
+    vss_track = (base - 1.2, base - 0.6)
+    tab = (cvcp["capm"][0] + 1.0, cvcp["capm"][0] + 2.0)
+    d.stack("m1", "m2", inner[2], vss_track[0], nring[2], vss_track[1])
+    d.rect("m2", inner[2], vss_track[0], tab[1], vss_track[1])
+    d.rect("m3", tab[0], cvcp["bottom"][3], tab[1], base - 3.0)
+    d.stack("m2", "m3", tab[0], base - 3.55, tab[1], base - 3.0)
+    d.rect("m2", tab[0], base - 3.55, tab[1], vss_track[1])
 
     # ports
     d.label("m4", "G", xn - 6.2, base - 5.2, cex["top"][0] + 0.5, base - 4.4)
@@ -553,12 +623,12 @@ def draw(d):
     d.label("m3", "S", xn - 6.2, base - 19.0, cex["bottom"][0] + 0.5, base - 17.0)
     d.label("m3", "D", d_x[0], d_track[0], d_x[1], d_track[1])
     d.label("m2", "IBN", xn - 6.2, ibn_track[0], xn - 4.2, ibn_track[1])
-    d.label("m2", "IBP", right_edge - 2.0, bias[1], right_edge, bias[3])
-    d.label("m3", "PG", pg_x[0], base - 47.5, pg_x[1], base - 45.5)
-    d.label("m4", "PGM", pgm_x[0], base - 47.5, pgm_x[1], base - 45.5)
+    d.label("m2", "IBP", right_edge - 2.0, ibp_track[0], right_edge, ibp_track[1])
+    d.label("m2", "VCP", right_edge - 2.0, vcp_track[0], right_edge, vcp_track[1])
+    d.label("m3", "PG", pg_x[0], bottom + 1.0, pg_x[1], bottom + 3.0)
+    d.label("m4", "PGM", pgm_x[0], bottom + 1.0, pgm_x[1], bottom + 3.0)
     d.label("m2", "PD", xn - 6.2, pd_track[0], xn - 4.2, pd_track[1])
-    d.label("m2", "PBIAS", right_edge - 2.0, pbias_bus[1], right_edge, pbias_bus[3])
-    d.label("m3", "VDD", right_edge - 2.0, yp + 3.05, right_edge, yp + 4.75)
+    d.label("m3", "VDD", right_edge - 2.0, yp + 3.5, right_edge, yp + 4.75)
     d.label("m3", "VSS", xn - 6.2, base + 14.0, xn - 4.2, base + 16.0)
 
 
