@@ -3,14 +3,16 @@ meisink two-tone intermodulation at 2.14 GHz
 .param vdd=1.8
 .param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}
-.option reltol=1e-5
+* a fixed 4 ps step with tight vntol and abstol keeps the integration error
+* about 135 dB under the tones; a tighter reltol makes the steps uneven, and
+* linearize then interpolates between them
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 VDD vdd 0 {vdd}
 VPD pd_drive 0 0
 RPD pd_drive pd 100
 
-* tones 5 MHz either side of 2.14 GHz, each at pin dBm available;
-* the levels, -30 and -25 dBm, are given again to the post command
+* tones 5 MHz either side of 2.14 GHz, each at pin dBm available
 VTONE1 src 0 dc 0 sin(0 {vtone} 2.135e9)
 VTONE2 src2 src dc 0 sin(0 {vtone} 2.145e9)
 RSRC src2 rfin 50
@@ -25,16 +27,26 @@ let core_ma = @l.xdut.xld.l1[i]*1e3
 let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
 print core_ma sinker_ua
 
-* 20 ns with the tones on, then exactly 200 ns at 8 ps
-save v(rfout) v(xdut.d)
-tran 8p 220n 20n 8p
-linearize v(rfout) v(xdut.d)
-write twotone_lo.raw v(rfout) v(xdut.d)
-
-alterparam pin = -25
-reset
-tran 8p 220n 20n 8p
-linearize v(rfout) v(xdut.d)
-write twotone_hi.raw v(rfout) v(xdut.d)
+* the ladder of levels, -30/-25 dBm first; a level below runs only when the
+* measurement reports that a pair above failed its slope or floor check, and
+* $ROOT, which signoff fills in, lets ngspice call it from the run folder
+foreach level -30 -25 -35 -40
+  if $level < -30
+    shell PYTHONPATH=$ROOT python3 -m meisink needs --dir . --f1 2.135e9 --f2 2.145e9 --load 50 --level {$level} --write twotone_needs_{$level}.raw twotone_-30.raw -30 twotone_-25.raw -25 twotone_-35.raw -35 twotone_-40.raw -40
+    load twotone_needs_{$level}.raw
+    if needed = 0
+      break
+    end
+  end
+  alterparam pin = $level
+  reset
+  * 100 ns with the tones on, because the sinker's gate settles with a time
+  * constant near 65 ns, then exactly 200 ns at 4 ps; what is left of the
+  * settling, not the step, sets the floor of the record
+  save v(rfout) v(xdut.d)
+  tran 4p 300n 100n 4p
+  linearize v(rfout) v(xdut.d)
+  write twotone_{$level}.raw v(rfout) v(xdut.d)
+end
 .endc
 .end

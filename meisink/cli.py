@@ -10,7 +10,7 @@ import numpy as np
 
 from . import noise, sparams, tones, wake
 from .errors import MeasurementError
-from .rawfile import read_raw
+from .rawfile import read_raw, write_raw
 
 BAND = (1.9e9, 2.4e9)
 STABILITY_BAND = (0.1e9, 10e9)
@@ -70,49 +70,125 @@ def _record(args, name):
     return _real_vector(plot, "time"), _real_vector(plot, args.vector)
 
 
+def _level(text, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"input power {text!r} of {name} is not a number") from None
+
+
+def _records(values):
+    if len(values) < 2 or len(values) % 2:
+        raise MeasurementError("give FILE PIN, once or for each level of the ladder")
+    records = {}
+    for name, text in zip(values[0::2], values[1::2]):
+        level = _level(text, name)
+        if level in records:
+            raise MeasurementError(f"{name} and {records[level]} are both at {level:g} dBm")
+        records[level] = name
+    return records
+
+
+def _stem(name):
+    return name[: -len("_dbm")] if name.endswith("_dbm") else name
+
+
+def _two_tone(args, name, level):
+    time, signal = _record(args, name)
+    with _about(name):
+        return tones.two_tone(time, signal, args.f1, args.f2, level, args.load)
+
+
+def _climb(levels, read):
+    """Walk down the ladder, reading each record when the walk reaches it.
+
+    read returns None for a record that is not there, where the walk stops.
+    """
+    records = {}
+    for _ in range(len(levels) + 1):
+        rung = tones.walk_ladder(records, levels)
+        if rung.pair is not None:
+            return rung
+        record = read(rung.needed)
+        if record is None:
+            return rung
+        records[rung.needed] = record
+    raise MeasurementError("the ladder did not settle")
+
+
 def run_twotone(args):
-    if len(args.records) not in (2, 4):
-        raise MeasurementError("give FILE PIN, or FILE PIN FILE2 PIN2")
-    results = []
-    for name, level in zip(args.records[0::2], args.records[1::2]):
-        try:
-            pin = float(level)
-        except ValueError:
-            raise MeasurementError(f"input power {level!r} of {name} is not a number") from None
-        time, signal = _record(args, name)
+    files = _records(args.records)
+    figures = {}
+    stem = _stem(args.name)
+    if len(files) == 1:
+        ((level, name),) = files.items()
+        lower = _two_tone(args, name, level)
         with _about(name):
-            results.append(tones.two_tone(time, signal, args.f1, args.f2, pin, args.load))
+            tones.check_floor(lower)
+        figures[args.name] = lower.iip3_dbm
+        figures[f"{stem}_floor_db"] = lower.floor_margin_db
+    else:
+        rung = _climb(list(files), lambda level: _two_tone(args, files[level], level))
+        for failure in rung.failures:
+            print(f"meisink twotone: {args.vector} at {failure}; trying the pair below", file=sys.stderr)
+        lower = rung.pair.lower
+        figures[args.name] = lower.iip3_dbm
+        figures[f"{args.name}_im3_slope"] = rung.pair.im3_slope
+        figures[f"{stem}_floor_db"] = rung.pair.floor_margin_db
+        figures[f"{stem}_pin_dbm"] = lower.pin
 
-    lower = min(results, key=lambda result: result.pin)
-    figures = {args.name: lower.iip3_dbm}
-    if len(results) == 2:
-        upper = max(results, key=lambda result: result.pin)
-        im3_slope, _ = tones.check_slopes(lower, upper)
-        figures[f"{args.name}_im3_slope"] = im3_slope
-
-    if args.off is not None:
-        off = _off_record(args)
-        if off.pin != lower.pin:
+    if args.off:
+        if args.off_name is None or args.gain_name is None:
+            raise MeasurementError("--off needs --off-name and --gain-name")
+        off_files = _records([value for pair in args.off for value in pair])
+        if lower.pin not in off_files:
+            levels = ", ".join(f"{level:g}" for level in off_files)
             raise MeasurementError(
-                f"the --off record is at {off.pin:g} dBm and the lower record at {lower.pin:g} dBm; "
+                f"no --off record at {lower.pin:g} dBm, the lower record's level (given: {levels} dBm); "
                 "the sinker's gain is taken at one input level"
             )
+        name = off_files[lower.pin]
+        off = _two_tone(args, name, lower.pin)
+        with _about(name):
+            tones.check_floor(off)
         figures[args.off_name] = off.iip3_dbm
+        figures[f"{_stem(args.off_name)}_floor_db"] = off.floor_margin_db
         figures[args.gain_name] = lower.iip3_dbm - off.iip3_dbm
     return figures
 
 
-def _off_record(args):
-    if args.off_name is None or args.gain_name is None:
-        raise MeasurementError("--off needs --off-name and --gain-name")
-    name, level = args.off
-    try:
-        pin = float(level)
-    except ValueError:
-        raise MeasurementError(f"input power {level!r} of {name} is not a number") from None
-    time, signal = _record(args, name)
-    with _about(name):
-        return tones.two_tone(time, signal, args.f1, args.f2, pin, args.load)
+def run_needs(args):
+    files = _records(args.records)
+    if args.level not in files:
+        raise MeasurementError(f"{args.level:g} dBm is not a level of the ladder")
+    present = {level: name for level, name in files.items() if _resolve(args, name).is_file()}
+    if args.level in present:
+        raise MeasurementError(f"{present[args.level]} is already there")
+    plots = {level: read_raw(_resolve(args, name)) for level, name in present.items()}
+    vectors = sorted({name for plot in plots.values() for name in plot.names[1:]})
+    if not vectors:
+        raise MeasurementError("no record holds a vector to walk the ladder on")
+
+    needed = False
+    for vector in vectors:
+        def read(level):
+            if level not in plots:
+                return None
+            plot = plots[level]
+            with _about(present[level]):
+                return tones.two_tone(
+                    _real_vector(plot, "time"), _real_vector(plot, vector), args.f1, args.f2, level, args.load
+                )
+
+        rung = _climb(list(files), read)
+        for failure in rung.failures:
+            print(f"meisink needs: {vector} at {failure}", file=sys.stderr)
+        if rung.pair is None:
+            if rung.needed != args.level:
+                raise MeasurementError(f"{vector} needs a record at {rung.needed:g} dBm first")
+            needed = True
+    write_raw(_resolve(args, args.write), {"needed": np.array([float(needed)])}, plotname="ladder")
+    return {}
 
 
 def run_tone(args):
@@ -161,23 +237,36 @@ def _parser():
     noise_command.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     noise_command.set_defaults(run=run_noise)
 
-    twotone = commands.add_parser("twotone", parents=[common], help="IIP3 from one or two two-tone records")
+    twotone = commands.add_parser("twotone", parents=[common], help="IIP3 from one record or a ladder of records")
     twotone.add_argument("--f1", type=float, required=True)
     twotone.add_argument("--f2", type=float, required=True)
     twotone.add_argument("--load", type=float, required=True, help="load resistance in ohm")
     twotone.add_argument("--vector", required=True, help="output voltage vector, for example v(rfout)")
     twotone.add_argument("--name", required=True, help="name of the printed figure")
     twotone.add_argument(
-        "--off", nargs=2, default=None, metavar=("FILE", "PIN"),
-        help="record with the sinker's bias off, at the lower record's level",
+        "--off", nargs=2, action="append", default=[], metavar=("FILE", "PIN"),
+        help="record with the sinker's bias off; give one for each level that the ladder may settle on",
     )
     twotone.add_argument("--off-name", default=None, help="name of the IIP3 of the --off record")
     twotone.add_argument("--gain-name", default=None, help="name of the IIP3 less that of the --off record")
     twotone.add_argument(
         "records", nargs="+", metavar="FILE PIN",
-        help="raw file and available power of each tone in dBm, once or twice",
+        help="raw file and available power of each tone in dBm, once or for each level of the ladder",
     )
     twotone.set_defaults(run=run_twotone)
+
+    needs = commands.add_parser(
+        "needs", parents=[common], help="whether the ladder of two-tone records needs the record at a level"
+    )
+    needs.add_argument("--f1", type=float, required=True)
+    needs.add_argument("--f2", type=float, required=True)
+    needs.add_argument("--load", type=float, required=True, help="load resistance in ohm")
+    needs.add_argument("--level", type=float, required=True, help="level of the next record in dBm")
+    needs.add_argument("--write", required=True, metavar="FILE", help="raw file for the answer, vector 'needed'")
+    needs.add_argument(
+        "records", nargs="+", metavar="FILE PIN", help="raw file and level of every rung of the ladder",
+    )
+    needs.set_defaults(run=run_needs)
 
     tone = commands.add_parser("tone", parents=[common], help="transducer gain of a single tone")
     tone.add_argument("--f", type=float, required=True)

@@ -24,6 +24,7 @@ CELL_FILES = ("lna_core.spice", "lna_bias.spice", "lna_buffer.spice")
 F1, F2 = 2.135e9, 2.145e9
 CENTER = (F1 + F2) / 2
 LEVELS = (-30.0, -25.0)
+NODES = (("", "v(rfout)"), ("_d", "v(xdut.d)"))
 SWEEP_FREQUENCIES = (1.9e9, 2.0e9, 2.1e9, 2.14e9, 2.2e9, 2.3e9, 2.4e9)
 COMPRESSION_LEVELS = tuple(range(-24, 8, 2))
 COMPRESSION_GRID = 20e6
@@ -33,6 +34,7 @@ DRAIN_INDUCTOR = 8e-9
 OUTPUT_CAPACITOR = 10e-12
 TAIL = 0.5e-6
 SIMULATION_TIMEOUT = 1800
+JOBS = "MEISINK_JOBS"
 
 # ngspice -b exits 0 after most of these
 FAILURE = re.compile(
@@ -89,16 +91,20 @@ def prepare(root, run):
     return vdd
 
 
-def simulate(run, deck, outputs):
-    """Run one deck in batch mode; fail unless it exits cleanly and writes every output."""
+def simulate(run, deck, outputs, defines=None):
+    """Run one deck in batch mode; fail unless it exits cleanly and writes every output.
+
+    defines are ngspice variables given as -D name=value, and name the log.
+    """
+    defines = defines or {}
     for name in outputs:
         (run / name).unlink(missing_ok=True)
-    log = run / (Path(deck).stem + ".log")
+    log = run / ("_".join([Path(deck).stem, *defines.values()]) + ".log")
+    command = ["ngspice", "-b", *(f"-D{name}={value}" for name, value in defines.items()), deck]
     with open(log, "w") as handle:
         try:
             result = subprocess.run(
-                ["ngspice", "-b", deck], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
-                timeout=SIMULATION_TIMEOUT,
+                command, cwd=run, stdout=handle, stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT,
             )
         except FileNotFoundError:
             raise MeasurementError("ngspice is not on PATH") from None
@@ -113,9 +119,23 @@ def simulate(run, deck, outputs):
     return text
 
 
+def workers(count):
+    """Simulations at once: every one of the step, or at most $MEISINK_JOBS."""
+    limit = os.environ.get(JOBS)
+    if not limit:
+        return count
+    try:
+        limit = int(limit)
+    except ValueError:
+        raise MeasurementError(f"{JOBS} is {limit!r}, not a whole number") from None
+    if limit < 1:
+        raise MeasurementError(f"{JOBS} is {limit}, it must be at least 1")
+    return min(count, limit)
+
+
 def simulate_all(run, jobs):
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(simulate, run, deck, outputs) for deck, outputs in jobs]
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
+        futures = [pool.submit(simulate, run, *job) for job in jobs]
         return [future.result() for future in futures]
 
 
@@ -150,10 +170,64 @@ def _two_tone(run, name, vector, pin, f1=F1, f2=F2):
 def _checked_pair(run, names, vector, f1=F1, f2=F2):
     lower, upper = (_two_tone(run, name, vector, pin, f1, f2) for name, pin in zip(names, LEVELS))
     try:
-        tones.check_slopes(lower, upper)
+        return tones.check_pair(lower, upper)
     except MeasurementError as exc:
         raise MeasurementError(f"{names[0]} and {names[1]} at {vector}: {exc}") from None
-    return lower, upper
+
+
+def _on_record(level):
+    return f"transistor_{level:g}.raw"
+
+
+def _off_record(level):
+    return f"transistor_off_{level:g}.raw"
+
+
+def twotone_job(level, off=False):
+    """Deck, outputs and defines of the transistor two-tone at one level, the sinker's bias on or off."""
+    if off:
+        return "transistor_nosinker.sp", [_off_record(level)], {"level": f"{level:g}"}
+    return "transistor_twotone.sp", [_on_record(level)], {"level": f"{level:g}"}
+
+
+def climb(records, ran, read):
+    """Walk down the ladder over the levels that ran, reading each record when the walk reaches it."""
+    for _ in range(len(tones.LADDER) + 1):
+        rung = tones.walk_ladder(records, tones.LADDER)
+        if rung.pair is not None or rung.needed not in ran:
+            return rung
+        records[rung.needed] = read(rung.needed)
+    raise MeasurementError("the ladder did not settle")
+
+
+def settle_ladder(run, ran):
+    """The pair that each node settles on, running a lower level only where the pair above fails.
+
+    A new level runs with the sinker's bias on and off at once, because the
+    off record belongs at the lower level of the pair that a node settles on.
+    """
+    records = {vector: {} for _, vector in NODES}
+    ran = set(ran)
+    for _ in range(len(tones.LADDER)):
+        rungs = {}
+        for _, vector in NODES:
+            try:
+                rungs[vector] = climb(
+                    records[vector], ran, lambda level: _two_tone(run, _on_record(level), vector, level)
+                )
+            except MeasurementError as exc:
+                raise MeasurementError(f"transistor two-tone at {vector}: {exc}") from None
+        needed = sorted({rung.needed for rung in rungs.values() if rung.pair is None}, reverse=True)
+        if not needed:
+            break
+        simulate_all(run, [twotone_job(level, off) for level in needed for off in (False, True)])
+        ran.update(needed)
+    for vector, rung in rungs.items():
+        if rung.pair is None:
+            raise MeasurementError(f"transistor two-tone at {vector}: the ladder did not settle")
+        for failure in rung.failures:
+            print(f"model bench: {vector} at {failure}; the pair below was tried", file=sys.stderr)
+    return {vector: rung.pair for vector, rung in rungs.items()}
 
 
 def _load_impedance(frequency):
@@ -228,13 +302,29 @@ def fit_wake_and_supply(run):
     return fit.fit_wake(settle), supply_figures, settle
 
 
-def sinker_figures(run, text, output, drain):
-    """IIP3 with the sinker's bias off, and the sinker's gain, at RFOUT and at D."""
-    figures = {"sinker_ua": printed(text, "sinker_ua")}
-    for suffix, vector, on in (("", "v(rfout)", output), ("_d", "v(xdut.d)", drain)):
-        off = _two_tone(run, "transistor_off.raw", vector, LEVELS[0])
-        figures[f"transistor_iip3{suffix}_off_dbm"] = off.iip3_dbm
-        figures[f"sinker_gain{suffix}_db"] = on.iip3_dbm - off.iip3_dbm
+def transistor_figures(run, text, pairs):
+    """IIP3 at RFOUT and at D with the sinker's bias on and off, the sinker's gain and the currents.
+
+    The off record is at the lower level of the pair that the node settled on.
+    """
+    figures = {"sinker_ua": printed(text, "sinker_ua"), "core_ma": printed(text, "core_ma")}
+    for suffix, vector in NODES:
+        pair = pairs[vector]
+        name = f"transistor_iip3{suffix}"
+        off = _two_tone(run, _off_record(pair.lower.pin), vector, pair.lower.pin)
+        try:
+            tones.check_floor(off)
+        except MeasurementError as exc:
+            raise MeasurementError(f"{_off_record(pair.lower.pin)} at {vector}: {exc}") from None
+        figures |= {
+            f"{name}_dbm": pair.lower.iip3_dbm,
+            f"{name}_im3_slope": pair.im3_slope,
+            f"{name}_floor_db": pair.floor_margin_db,
+            f"{name}_pin_dbm": pair.lower.pin,
+            f"{name}_off_dbm": off.iip3_dbm,
+            f"{name}_off_floor_db": off.floor_margin_db,
+            f"sinker_gain{suffix}_db": pair.lower.iip3_dbm - off.iip3_dbm,
+        }
     return figures
 
 
@@ -254,14 +344,16 @@ def model_card(parameters):
 def model_figures(run, transistor_iip3, reference):
     figures = {}
     iip3 = []
+    floors = []
     for index, center in enumerate(SWEEP_FREQUENCIES):
         names = [f"model_twotone_{index}_{level:g}.raw" for level in LEVELS]
-        lower, _ = _checked_pair(run, names, "v(rfout)", center - 5e6, center + 5e6)
-        iip3.append(lower.iip3_dbm)
+        pair = _checked_pair(run, names, "v(rfout)", center - 5e6, center + 5e6)
+        iip3.append(pair.lower.iip3_dbm)
+        floors.append(pair.floor_margin_db)
     figures["iip3_min_dbm"], _ = lowest(iip3, SWEEP_FREQUENCIES)
+    figures["iip3_floor_db"], _ = lowest(floors, SWEEP_FREQUENCIES)
     model_iip3 = iip3[SWEEP_FREQUENCIES.index(2.14e9)]
     figures["iip3_2140_dbm"] = model_iip3
-    figures["transistor_iip3_dbm"] = transistor_iip3
     figures["iip3_error_db"] = abs(model_iip3 - transistor_iip3)
 
     compression = []
@@ -303,13 +395,16 @@ def model_figures(run, transistor_iip3, reference):
 
 
 def transistor_runs(run):
-    return simulate_all(run, [
-        ("transistor_twotone.sp", ["transistor_lo.raw"]),
-        ("transistor_twotone_hi.sp", ["transistor_hi.raw"]),
-        ("transistor_nosinker.sp", ["transistor_off.raw"]),
+    """Every transistor run, with the two-tone at the ladder's first pair. Returns the first run's log."""
+    lower, upper = tones.ladder_pairs(tones.LADDER)[0]
+    texts = simulate_all(run, [
+        twotone_job(lower),
+        twotone_job(upper),
+        twotone_job(lower, off=True),
         ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw", "transistor_zout.raw"]),
         ("transistor_wake.sp", ["transistor_wake.raw"]),
     ])
+    return texts[0], (lower, upper)
 
 
 def follower_run(run, text, drain_lower):
@@ -358,16 +453,15 @@ def model_runs(run):
 
 def run_bench(root, run):
     prepare(root, run)
-    text = transistor_runs(run)[0]
-    records = ("transistor_lo.raw", "transistor_hi.raw")
-    transistor, _ = _checked_pair(run, records, "v(rfout)")
-    drain_records = _checked_pair(run, records, "v(xdut.d)")
-    follower_run(run, text, drain_records[0])
-    reference, notes = fit_model(run, text, drain_records)
+    text, first = transistor_runs(run)
+    pairs = settle_ladder(run, first)
+    drain = pairs["v(xdut.d)"]
+    follower_run(run, text, drain.lower)
+    reference, notes = fit_model(run, text, (drain.lower, drain.upper))
     model_runs(run)
-    figures, iip3, compression = model_figures(run, transistor.iip3_dbm, reference)
-    figures["transistor_iip3_d_dbm"] = drain_records[0].iip3_dbm
-    figures |= sinker_figures(run, text, transistor, drain_records[0])
+    transistors = transistor_figures(run, text, pairs)
+    figures, iip3, compression = model_figures(run, transistors["transistor_iip3_dbm"], reference)
+    figures |= transistors
     figures |= notes
     sweep = {"frequency": list(SWEEP_FREQUENCIES), "iip3_dbm": iip3, "p1db_dbm": compression}
     (run / "model_sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")

@@ -11,13 +11,36 @@ STEP_TOLERANCE = 1e-6
 PERIOD_TOLERANCE = 1e-3
 IM3_SLOPE = (3.0, 0.3)
 FUNDAMENTAL_SLOPE = (1.0, 0.1)
+FLOOR_MARGIN = 20.0
+LADDER = (-25.0, -30.0, -35.0, -40.0)
 
-TwoTone = namedtuple("TwoTone", "pin fundamental_dbm im3_dbm iip3_dbm amplitudes")
-TwoTone.__doc__ = """Levels of one two-tone record.
 
-fundamental_dbm is the weaker fundamental, im3_dbm the stronger IM3
-product, and iip3_dbm the IIP3 they give. amplitudes holds the complex
-amplitudes at f1, f2, 2f1-f2 and 2f2-f1.
+class TwoTone(namedtuple("TwoTone", "pin fundamental_dbm im3_dbm iip3_dbm amplitudes floor_dbm")):
+    """Levels of one two-tone record.
+
+    fundamental_dbm is the weaker fundamental, im3_dbm the stronger IM3
+    product, and iip3_dbm the IIP3 they give. amplitudes holds the complex
+    amplitudes at f1, f2, 2f1-f2 and 2f2-f1. floor_dbm is the highest of
+    the empty bins half a tone spacing below f1, between the tones and
+    above f2, where no intermodulation product of any order falls.
+    """
+
+    __slots__ = ()
+
+    @property
+    def floor_margin_db(self):
+        return self.im3_dbm - self.floor_dbm
+
+
+Pair = namedtuple("Pair", "lower upper im3_slope floor_margin_db")
+Pair.__doc__ = """Two records that passed the slope and floor checks, lower and upper by input power."""
+
+Rung = namedtuple("Rung", "pair needed failures")
+Rung.__doc__ = """Where a walk down the ladder stopped.
+
+pair is the first Pair that passed, or None when the walk reached a level
+with no record yet, which needed then holds. failures lists the reason of
+every pair above.
 """
 
 
@@ -111,16 +134,43 @@ def iip3_dbm(pin, fundamentals_dbm, im3_dbm):
     return pin + (fundamental - im3) / 2
 
 
+def empty_bins(f1, f2):
+    """Frequencies half a tone spacing below the lower tone, between the tones and above the upper."""
+    low, high = sorted((f1, f2))
+    half = (high - low) / 2
+    return [low - half, low + half, high + half]
+
+
+def floor_dbm(amplitudes, load):
+    """Level (dBm) of the strongest of the empty bins."""
+    strongest = np.max(np.abs(amplitudes))
+    if strongest == 0:
+        raise MeasurementError("the empty bins are exactly zero, which no simulated record gives")
+    return float(power_dbm(strongest, load))
+
+
 def two_tone(time, signal, f1, f2, pin, load, grid=GRID):
-    """Levels and IIP3 of one two-tone record, PIN being each tone's level."""
+    """Levels, IIP3 and numerical floor of one two-tone record, PIN being each tone's level."""
     if f1 == f2:
         raise MeasurementError("f1 and f2 are equal")
     frequencies = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
-    amplitudes = tone_amplitudes(time, signal, frequencies, grid)
+    found = tone_amplitudes(time, signal, frequencies + empty_bins(f1, f2), grid)
+    amplitudes = found[:4]
     levels = power_dbm(amplitudes, load)
     fundamental = float(levels[:2].min())
     im3 = float(levels[2:].max())
-    return TwoTone(pin, fundamental, im3, iip3_dbm(pin, fundamental, im3), amplitudes)
+    floor = floor_dbm(found[4:], load)
+    return TwoTone(pin, fundamental, im3, iip3_dbm(pin, fundamental, im3), amplitudes, floor)
+
+
+def check_floor(record, margin=FLOOR_MARGIN):
+    """Fail unless the record's floor lies at least margin dB under its stronger IM3 product."""
+    if not record.floor_margin_db >= margin:
+        raise MeasurementError(
+            f"the floor at {record.pin:g} dBm lies {record.floor_margin_db:.1f} dB under the IM3 "
+            f"product, less than {margin:g} dB"
+        )
+    return record.floor_margin_db
 
 
 def check_slopes(first, second):
@@ -145,6 +195,55 @@ def check_slopes(first, second):
                 f"{second.pin:g} dBm, outside {nominal:g} +/- {margin:g}"
             )
     return im3_slope, fundamental_slope
+
+
+def check_pair(first, second, margin=FLOOR_MARGIN):
+    """Pair of two records, in either order, after the slope check and the floor check of each."""
+    lower, upper = sorted((first, second), key=lambda record: record.pin)
+    im3_slope, _ = check_slopes(lower, upper)
+    floor = min(check_floor(lower, margin), check_floor(upper, margin))
+    return Pair(lower, upper, im3_slope, floor)
+
+
+def ladder_pairs(levels):
+    """Pairs of neighbouring levels, (lower, upper), from the highest down."""
+    ordered = sorted((float(level) for level in levels), reverse=True)
+    if len(set(ordered)) != len(ordered):
+        raise MeasurementError(f"the ladder repeats a level: {', '.join(f'{level:g}' for level in levels)}")
+    if len(ordered) < 2:
+        raise MeasurementError("a ladder needs at least two levels")
+    return list(zip(ordered[1:], ordered[:-1]))
+
+
+def walk_ladder(records, levels=LADDER, margin=FLOOR_MARGIN):
+    """First pair of neighbouring levels, from the highest down, that passes both checks.
+
+    records maps each level run so far to its TwoTone. The walk stops at
+    that pair, or at the first pair that lacks a record. Fails when every
+    pair fails.
+    """
+    for level, record in records.items():
+        if record.pin != level:
+            raise MeasurementError(f"the record filed at {level:g} dBm is at {record.pin:g} dBm")
+    failures = []
+    for lower, upper in ladder_pairs(levels):
+        missing = [level for level in (upper, lower) if level not in records]
+        if missing:
+            return Rung(None, missing[0], failures)
+        try:
+            return Rung(check_pair(records[lower], records[upper], margin), None, failures)
+        except MeasurementError as exc:
+            failures.append(f"{lower:g}/{upper:g} dBm: {exc}")
+    raise MeasurementError("no pair of the ladder passes (" + "; ".join(failures) + ")")
+
+
+def pick_pair(records, levels=LADDER, margin=FLOOR_MARGIN):
+    """The pair that the ladder settles on, from records that must hold every level it reaches."""
+    rung = walk_ladder(records, levels, margin)
+    if rung.pair is None:
+        reasons = "".join(f" after {failure}" for failure in rung.failures[-1:])
+        raise MeasurementError(f"no record at {rung.needed:g} dBm, which the ladder needs{reasons}")
+    return rung.pair
 
 
 def tone_gain_db(time, signal, frequency, pin, load, grid=GRID):

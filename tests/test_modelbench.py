@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from meisink import MeasurementError
-from meisink import modelbench
+from meisink import modelbench, tones
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -67,3 +67,86 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert modelbench.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# the transistor two-tone ladder, without ngspice
+
+def level_record(pin, im3_offset=0.0, iip3=5.0):
+    # 20 dB of gain; im3_offset moves the IM3 product alone
+    fundamental = pin + 20
+    im3 = fundamental - 2 * (iip3 - pin) + im3_offset
+    return tones.TwoTone(pin, fundamental, im3, pin + (fundamental - im3) / 2, None, im3 - 40)
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    """Records from a table of IM3 offsets, and a list of the simulations asked for."""
+    offsets = {}
+    runs = []
+
+    def two_tone(run, name, vector, pin, *rest):
+        off = name.startswith("transistor_off_")
+        assert name == (modelbench._off_record(pin) if off else modelbench._on_record(pin))
+        return level_record(pin, offsets.get((vector, pin), 0.0), iip3=3.0 if off else 5.0)
+
+    monkeypatch.setattr(modelbench, "_two_tone", two_tone)
+    monkeypatch.setattr(modelbench, "simulate_all", lambda run, jobs: runs.append(jobs) or [""] * len(jobs))
+    return offsets, runs
+
+
+FIRST = (-30.0, -25.0)
+
+
+def test_ladder_runs_nothing_more_when_both_nodes_pass(fake_runs, tmp_path):
+    _, runs = fake_runs
+    pairs = modelbench.settle_ladder(tmp_path, FIRST)
+    assert runs == []
+    assert {vector: pair.lower.pin for vector, pair in pairs.items()} == {"v(rfout)": -30, "v(xdut.d)": -30}
+
+
+@pytest.mark.parametrize("failing, passing", [("v(xdut.d)", "v(rfout)"), ("v(rfout)", "v(xdut.d)")])
+def test_ladder_runs_the_level_below_for_the_node_that_fails(fake_runs, tmp_path, failing, passing):
+    offsets, runs = fake_runs
+    offsets[(failing, -25.0)] = -2.0
+    pairs = modelbench.settle_ladder(tmp_path, FIRST)
+    assert runs == [[modelbench.twotone_job(-35.0), modelbench.twotone_job(-35.0, off=True)]]
+    assert (pairs[failing].lower.pin, pairs[failing].upper.pin) == (-35, -30)
+    assert pairs[passing].lower.pin == -30
+
+
+def test_ladder_with_no_pair_fails_and_names_the_node(fake_runs, tmp_path):
+    offsets, runs = fake_runs
+    for level in tones.LADDER:
+        offsets[("v(xdut.d)", level)] = (level + 40) * 0.8
+    with pytest.raises(MeasurementError, match="at v\\(xdut.d\\): no pair of the ladder passes"):
+        modelbench.settle_ladder(tmp_path, FIRST)
+    assert [job[0][2]["level"] for job in runs] == ["-35", "-40"]
+
+
+def test_off_records_follow_each_node_pair(fake_runs, tmp_path):
+    offsets, _ = fake_runs
+    offsets[("v(xdut.d)", -25.0)] = -2.0
+    pairs = modelbench.settle_ladder(tmp_path, FIRST)
+    # off records lie 2 dB under the on ones, but 4 dB under at D at -35 dBm, so an off record
+    # at the wrong level shows
+    offsets[("v(xdut.d)", -35.0)] = 4.0
+    text = "sinker_ua = 265\ncore_ma = 7.8\n"
+    figures = modelbench.transistor_figures(tmp_path, text, pairs)
+    assert figures["transistor_iip3_pin_dbm"] == -30
+    assert figures["transistor_iip3_d_pin_dbm"] == -35
+    assert figures["sinker_gain_db"] == pytest.approx(2.0)
+    assert figures["sinker_gain_d_db"] == pytest.approx(4.0)
+    assert figures["transistor_iip3_d_off_dbm"] == pytest.approx(1.0)
+    assert (figures["sinker_ua"], figures["core_ma"]) == (265, 7.8)
+    assert figures["transistor_iip3_floor_db"] == pytest.approx(40.0)
+
+
+def test_workers_follow_the_limit(monkeypatch):
+    monkeypatch.delenv(modelbench.JOBS, raising=False)
+    assert modelbench.workers(5) == 5
+    monkeypatch.setenv(modelbench.JOBS, "3")
+    assert modelbench.workers(5) == 3 and modelbench.workers(2) == 2
+    for value in ("0", "three"):
+        monkeypatch.setenv(modelbench.JOBS, value)
+        with pytest.raises(MeasurementError, match=modelbench.JOBS):
+            modelbench.workers(5)

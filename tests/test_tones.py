@@ -1,11 +1,26 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meisink import MeasurementError, RawFileError
 from meisink.rawfile import read_raw, write_raw
-from meisink.tones import check_slopes, coherent_samples, tone_amplitudes, tone_gain_db, two_tone
+from meisink.tones import (
+    LADDER,
+    TwoTone,
+    check_floor,
+    check_pair,
+    check_slopes,
+    coherent_samples,
+    ladder_pairs,
+    pick_pair,
+    tone_amplitudes,
+    tone_gain_db,
+    two_tone,
+    walk_ladder,
+)
 
 F1 = 2.135e9
 F2 = 2.145e9
@@ -91,7 +106,7 @@ def test_twotone_single_record(tmp_path, cli):
         "--vector", "V(RFOUT)", "--name", "iip3_dbm", "low.raw", "-25",
     )
     assert code == 0, error
-    assert list(figures) == ["iip3_dbm"]
+    assert list(figures) == ["iip3_dbm", "iip3_floor_db"]
     assert figures["iip3_dbm"] == pytest.approx(IIP3, abs=0.1)
 
 
@@ -314,3 +329,312 @@ def test_ngspice_two_tone(ngspice, tmp_path, cli):
     assert code == 0, error
     assert figures["iip3_dbm"] == pytest.approx(closed_form_iip3(10, -133.33), abs=0.1)
     assert figures["iip3_dbm_im3_slope"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_ngspice_ladder(ngspice, tmp_path, cli):
+    root = Path(__file__).resolve().parents[1]
+    folder = ngspice("meas_ladder.sp", tmp_path, replace={"$ROOT": str(root), "python3": sys.executable})
+    assert read_raw(folder / "ladder_needs_-35.raw")["needed"].tolist() == [1.0]
+    assert read_raw(folder / "ladder_needs_-40.raw")["needed"].tolist() == [0.0]
+    assert not (folder / "ladder_-40.raw").exists()
+
+    records = [arg for level in LADDER for arg in (f"ladder_{level:g}.raw", f"{level:g}")]
+    code, figures, error = cli(
+        "twotone", "--dir", folder, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--vector", "v(rfout)", "--name", "iip3_dbm", *records,
+    )
+    assert code == 0, error
+    assert figures["iip3_pin_dbm"] == -35
+    assert figures["iip3_dbm_im3_slope"] == pytest.approx(2.88, abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(0.13, abs=0.1)
+    assert "-30/-25 dBm: IM3 slope is 2.5" in error
+
+
+# numerical floor
+
+EMPTY_BINS = (F1 - 5e6, F1 + 5e6, F2 + 5e6)
+
+
+def cubic_wave(time, pin, a1=A1, a3=A3):
+    tone = amplitude_of(pin)
+    x = tone * np.cos(2 * np.pi * F1 * time) + tone * np.cos(2 * np.pi * F2 * time + 0.7)
+    return a1 * x + a3 * x**3
+
+
+def white(amplitude, skip, samples=SAMPLES, seed=5):
+    # the same amplitude in every bin but DC, Nyquist and the skipped ones, random phases
+    rng = np.random.default_rng(seed)
+    spectrum = amplitude * samples / 2 * np.exp(2j * np.pi * rng.uniform(size=samples // 2 + 1))
+    spectrum[0] = spectrum[-1] = 0
+    for frequency in skip:
+        spectrum[int(round(frequency * SPAN))] = 0
+    wave = np.fft.irfft(spectrum, n=samples)
+    return np.append(wave, wave[0])
+
+
+def im3_amplitude(pin, a3=A3):
+    return 0.75 * abs(a3) * amplitude_of(pin) ** 3
+
+
+@pytest.mark.parametrize("margin", [34.0, 24.0])
+def test_floor_margin_of_a_white_floor(margin):
+    time = sample_times()
+    floor = im3_amplitude(-30) * 10 ** (-margin / 20)
+    signal = cubic_wave(time, -30) + white(floor, [F1, F2, 2 * F1 - F2, 2 * F2 - F1])
+    record = two_tone(time, signal, F1, F2, -30, LOAD)
+    assert record.floor_dbm == pytest.approx(dbm(floor), abs=1e-6)
+    assert record.floor_margin_db == pytest.approx(margin, abs=1e-6)
+    assert record.iip3_dbm == pytest.approx(closed_form_iip3(A1, A3), abs=0.1)
+    assert check_floor(record) == pytest.approx(margin, abs=1e-6)
+
+
+def test_floor_too_close_fails():
+    time = sample_times()
+    floor = im3_amplitude(-30) * 10 ** (-15 / 20)
+    signal = cubic_wave(time, -30) + white(floor, [F1, F2, 2 * F1 - F2, 2 * F2 - F1])
+    close = two_tone(time, signal, F1, F2, -30, LOAD)
+    clean = two_tone(time, cubic_wave(time, -25), F1, F2, -25, LOAD)
+    with pytest.raises(MeasurementError, match="15.0 dB under the IM3 product, less than 20 dB"):
+        check_floor(close)
+    with pytest.raises(MeasurementError, match="floor at -30 dBm"):
+        check_pair(clean, close)
+    assert check_floor(close, margin=10) == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("loudest", range(3))
+def test_floor_is_the_highest_empty_bin(loudest):
+    time = sample_times()
+    levels = dict.fromkeys(EMPTY_BINS, 1e-6)
+    levels[EMPTY_BINS[loudest]] = 4e-6
+    # a product of no order sits at f2 + 15 MHz either, but it is not one of the three bins
+    levels[F2 + 15e6] = 1e-3
+    record = two_tone(time, cubic_wave(time, -30) + tones(time, levels), F1, F2, -30, LOAD)
+    assert record.floor_dbm == pytest.approx(dbm(4e-6), abs=1e-6)
+
+
+# pairs and the ladder, on levels alone
+
+def level_record(pin, im3_offset=0.0, margin=40.0):
+    # 20 dB of gain and an IIP3 of +5 dBm; im3_offset moves the IM3 product alone
+    fundamental = pin + 20
+    im3 = fundamental - 2 * (5 - pin) + im3_offset
+    return TwoTone(pin, fundamental, im3, pin + (fundamental - im3) / 2, None, im3 - margin)
+
+
+@pytest.mark.parametrize("worse", ["lower", "upper"])
+def test_pair_margin_is_the_smaller(worse):
+    margins = {"lower": (25.0, 45.0), "upper": (45.0, 25.0)}[worse]
+    lower, upper = level_record(-30, margin=margins[0]), level_record(-25, margin=margins[1])
+    for first, second in ((lower, upper), (upper, lower)):
+        pair = check_pair(first, second)
+        assert (pair.lower.pin, pair.upper.pin) == (-30, -25)
+        assert pair.floor_margin_db == pytest.approx(25.0)
+        assert pair.im3_slope == pytest.approx(3.0)
+
+
+def test_ladder_pairs():
+    assert ladder_pairs(LADDER) == [(-30, -25), (-35, -30), (-40, -35)]
+    assert ladder_pairs([-40, -25, -35, -30]) == ladder_pairs(LADDER)
+    with pytest.raises(MeasurementError, match="repeats"):
+        ladder_pairs([-30, -25, -30])
+    with pytest.raises(MeasurementError, match="at least two"):
+        ladder_pairs([-30])
+
+
+@pytest.mark.parametrize("order", ["top first", "bottom first"])
+def test_ladder_takes_the_second_pair_when_the_first_fails_its_slope(order):
+    # -25 dBm 2 dB short: a slope of 2.6 from -30
+    records = {-30.0: level_record(-30), -25.0: level_record(-25, im3_offset=-2)}
+    rung = walk_ladder(dict(records))
+    assert rung.pair is None and rung.needed == -35
+    assert len(rung.failures) == 1 and "IM3 slope is 2.600" in rung.failures[0]
+
+    records[-35.0] = level_record(-35)
+    if order == "bottom first":
+        records = dict(reversed(list(records.items())))
+    rung = walk_ladder(records)
+    assert (rung.pair.lower.pin, rung.pair.upper.pin) == (-35, -30)
+    assert rung.needed is None
+    assert pick_pair(records) == rung.pair
+
+
+def test_ladder_stops_at_the_first_pair_that_passes():
+    records = {level: level_record(level) for level in LADDER}
+    records[-40.0] = level_record(-40, im3_offset=5)
+    rung = walk_ladder(records)
+    assert (rung.pair.lower.pin, rung.pair.upper.pin) == (-30, -25)
+    assert rung.failures == []
+    assert walk_ladder({-30.0: level_record(-30), -25.0: level_record(-25)}).pair.lower.pin == -30
+
+
+def test_ladder_moves_down_on_the_floor():
+    records = {level: level_record(level) for level in LADDER}
+    records[-25.0] = level_record(-25, margin=18)
+    assert pick_pair(records).lower.pin == -35
+    # a floor too close at -30 fails both pairs that hold it
+    records[-25.0] = level_record(-25)
+    records[-30.0] = level_record(-30, margin=18)
+    pair = pick_pair(records)
+    assert (pair.lower.pin, pair.upper.pin) == (-40, -35)
+
+
+def test_no_pair_passes():
+    records = {level: level_record(level, im3_offset=(level + 40) * 0.8) for level in LADDER}
+    with pytest.raises(MeasurementError, match="no pair of the ladder passes") as failure:
+        walk_ladder(records)
+    for pair in ("-30/-25", "-35/-30", "-40/-35"):
+        assert pair in str(failure.value)
+
+
+def test_pick_pair_needs_every_record_it_reaches():
+    records = {-30.0: level_record(-30), -25.0: level_record(-25, im3_offset=-2)}
+    with pytest.raises(MeasurementError, match="no record at -35 dBm, which the ladder needs after -30/-25"):
+        pick_pair(records)
+
+
+def test_record_filed_at_another_level():
+    with pytest.raises(MeasurementError, match="filed at -30 dBm is at -35 dBm"):
+        walk_ladder({-30.0: level_record(-35), -25.0: level_record(-25)})
+
+
+# the ladder on the command line
+
+def ladder_files(folder, offsets, vectors=("v(rfout)",)):
+    # a pure cubic at each level, its IM3 moved by offsets[level] dB
+    time = sample_times()
+    for level, offset in offsets.items():
+        waves = {"time": time}
+        for vector in vectors:
+            scale = 10 ** (offset.get(vector, 0.0) / 20) if isinstance(offset, dict) else 10 ** (offset / 20)
+            waves[vector] = cubic_wave(time, level, a3=A3 * scale)
+        write_raw(folder / f"tt_{level:g}.raw", waves)
+
+
+RECORDS = [arg for level in LADDER for arg in (f"tt_{level:g}.raw", f"{level:g}")]
+
+
+def twotone_ladder(cli, folder, *extra, records=RECORDS):
+    return cli(
+        "twotone", "--dir", folder, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--vector", "v(rfout)", "--name", "iip3_dbm", *extra, *records,
+    )
+
+
+@pytest.mark.parametrize("order", ["top first", "bottom first"])
+def test_twotone_ladder_command(tmp_path, cli, order):
+    ladder_files(tmp_path, {-30: 0.0, -25: -2.0, -35: 0.0})
+    records = RECORDS if order == "top first" else [
+        arg for level in reversed(LADDER) for arg in (f"tt_{level:g}.raw", f"{level:g}")
+    ]
+    code, figures, error = twotone_ladder(cli, tmp_path, records=records)
+    assert code == 0, error
+    assert figures["iip3_pin_dbm"] == -35
+    assert figures["iip3_dbm"] == pytest.approx(closed_form_iip3(A1, A3), abs=0.1)
+    assert figures["iip3_dbm_im3_slope"] == pytest.approx(3.0, abs=0.05)
+    assert figures["iip3_floor_db"] > 100
+    assert "-30/-25 dBm: IM3 slope is 2.6" in error
+
+
+def test_twotone_ladder_reads_no_record_below_the_pair_that_passes(tmp_path, cli):
+    ladder_files(tmp_path, {-30: 0.0, -25: 0.0})
+    (tmp_path / "tt_-35.raw").write_bytes(b"garbled")
+    code, figures, error = twotone_ladder(cli, tmp_path)
+    assert code == 0, error
+    assert figures["iip3_pin_dbm"] == -30
+
+
+@pytest.mark.parametrize("content", [None, b"Title: cut\nNo. Variables: 2\n"])
+def test_twotone_ladder_needs_the_record_below(tmp_path, cli, content):
+    ladder_files(tmp_path, {-30: 0.0, -25: -2.0})
+    if content is not None:
+        (tmp_path / "tt_-35.raw").write_bytes(content)
+    code, figures, error = twotone_ladder(cli, tmp_path)
+    assert code == 1 and figures == {}
+    assert "tt_-35.raw" in error
+
+
+def test_twotone_ladder_with_no_pair_reports_nothing(tmp_path, cli):
+    ladder_files(tmp_path, {level: (level + 40) * 0.8 for level in LADDER})
+    code, figures, error = twotone_ladder(cli, tmp_path)
+    assert code == 1 and figures == {}
+    assert "no pair of the ladder passes" in error
+
+
+def test_twotone_ladder_takes_the_off_record_at_its_pair(tmp_path, cli):
+    ladder_files(tmp_path, {-30: 0.0, -25: -2.0, -35: 0.0})
+    # off records whose IIP3 differ by 6 dB, so the wrong one shows
+    cubic_record(tmp_path / "off_-30.raw", -30, a3=2 * A3)
+    cubic_record(tmp_path / "off_-35.raw", -35, a3=4 * A3)
+    for offs in (["off_-30.raw", "-30", "off_-35.raw", "-35"], ["off_-35.raw", "-35", "off_-30.raw", "-30"]):
+        extra = ["--off-name", "iip3_off_dbm", "--gain-name", "gain_db"]
+        extra += ["--off", offs[0], offs[1], "--off", offs[2], offs[3]]
+        code, figures, error = twotone_ladder(cli, tmp_path, *extra)
+        assert code == 0, error
+        assert figures["gain_db"] == pytest.approx(10 * math.log10(4), abs=0.1)
+        assert figures["iip3_off_floor_db"] > 100
+
+    code, figures, error = twotone_ladder(
+        cli, tmp_path, "--off-name", "iip3_off_dbm", "--gain-name", "gain_db", "--off", "off_-30.raw", "-30",
+    )
+    assert code == 1 and figures == {}
+    assert "no --off record at -35 dBm" in error
+
+
+def test_twotone_records_at_one_level_rejected(tmp_path, cli):
+    ladder_files(tmp_path, {-30: 0.0, -25: 0.0})
+    code, figures, error = twotone_ladder(cli, tmp_path, records=["tt_-30.raw", "-30", "tt_-25.raw", "-30"])
+    assert code == 1 and "both at -30 dBm" in error
+
+
+# the deck's question to the ladder
+
+def needs(cli, folder, level, records=RECORDS):
+    return cli(
+        "needs", "--dir", folder, "--f1", F1, "--f2", F2, "--load", LOAD,
+        "--level", level, "--write", f"needs_{level}.raw", *records,
+    )
+
+
+def answer(folder, level):
+    return read_raw(folder / f"needs_{level}.raw")["needed"].tolist()
+
+
+@pytest.mark.parametrize("failing", ["v(rfout)", "v(xdut.d)"])
+def test_needs_asks_for_the_level_below_at_any_vector(tmp_path, cli, failing):
+    vectors = ("v(rfout)", "v(xdut.d)")
+    ladder_files(tmp_path, {-30: {}, -25: {failing: -2.0}}, vectors)
+    code, figures, error = needs(cli, tmp_path, -35)
+    assert code == 0, error
+    assert answer(tmp_path, -35) == [1.0]
+
+    ladder_files(tmp_path, {-35: {}}, vectors)
+    code, figures, error = needs(cli, tmp_path, -40)
+    assert code == 0, error
+    assert answer(tmp_path, -40) == [0.0]
+
+
+def test_needs_nothing_below_a_pair_that_passes(tmp_path, cli):
+    ladder_files(tmp_path, {-30: 0.0, -25: 0.0})
+    code, figures, error = needs(cli, tmp_path, -35)
+    assert code == 0, error
+    assert answer(tmp_path, -35) == [0.0]
+
+
+def test_needs_refuses_an_out_of_order_question(tmp_path, cli):
+    ladder_files(tmp_path, {-30: 0.0, -25: -2.0})
+    code, _, error = needs(cli, tmp_path, -40)
+    assert code == 1 and "needs a record at -35 dBm first" in error
+    assert not (tmp_path / "needs_-40.raw").exists()
+
+    code, _, error = needs(cli, tmp_path, -25)
+    assert code == 1 and "already there" in error
+    code, _, error = needs(cli, tmp_path, -45)
+    assert code == 1 and "not a level of the ladder" in error
+
+
+def test_needs_fails_on_a_garbled_record(tmp_path, cli):
+    ladder_files(tmp_path, {-30: 0.0})
+    (tmp_path / "tt_-25.raw").write_bytes(b"Title: cut\nNo. Variables: 2\n")
+    code, _, error = needs(cli, tmp_path, -35)
+    assert code == 1 and "tt_-25.raw" in error
+    assert not (tmp_path / "needs_-35.raw").exists()

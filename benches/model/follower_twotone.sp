@@ -4,7 +4,7 @@ lna_buffer two-tone alone for the model fit
 .include follower_drive.spice
 .param level=0
 .param vtone={vtone_lo*10**(level/20)}
-.option reltol=1e-5
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 VDD vdd 0 {vdd}
 VPD pd 0 0
@@ -24,13 +24,13 @@ RIBP ibp vdd 1k
 
 .control
 save v(in) v(out)
-tran 8p 220n 20n 8p
+tran 4p 300n 100n 4p
 linearize v(in) v(out)
 write follower_lo.raw v(in) v(out)
 
 alterparam level = 5
 reset
-tran 8p 220n 20n 8p
+tran 4p 300n 100n 4p
 linearize v(in) v(out)
 write follower_hi.raw v(in) v(out)
 .endc

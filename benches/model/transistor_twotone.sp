@@ -1,10 +1,11 @@
-meisink two-tone at 2.14 GHz for the model fit and its agreement, -30 dBm a tone
+meisink two-tone at 2.14 GHz for the model fit and its agreement
 .include header.spice
 .include cells.spice
 .include top.spice
 .param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}
-.option reltol=1e-5
+* the numerics of benches/twotone.sp
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 VDD vdd 0 {vdd}
 VPD pd_drive 0 0
@@ -19,6 +20,9 @@ CMIXER rfout 0 150f
 XDUT rfin rfout pd vdd 0 meisink
 
 .control
+* the model bench gives each tone's level in dBm as -D level=N
+alterparam pin = $level
+reset
 op
 let drain_v = v(xdut.d)
 let core_ma = @l.xdut.xld.l1[i]*1e3
@@ -26,10 +30,11 @@ let sink_ma = @m.xdut.xbuffer.xsink.msky130_fd_pr__nfet_01v8[id]*1e3
 let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
 print drain_v core_ma sink_ma sinker_ua
 
-* 20 ns with the tones on, then exactly 200 ns at 8 ps
+* 100 ns with the tones on, as the sinker's gate settles with a time constant
+* near 65 ns, then exactly 200 ns at 4 ps
 save v(rfout) v(xdut.d)
-tran 8p 220n 20n 8p
+tran 4p 300n 100n 4p
 linearize v(rfout) v(xdut.d)
-write transistor_lo.raw v(rfout) v(xdut.d)
+write transistor_{$level}.raw v(rfout) v(xdut.d)
 .endc
 .end

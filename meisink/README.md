@@ -9,7 +9,8 @@ The testbenches of the LNA are plain ngspice decks. After each run the post scri
 | `sp FILE.s2p [--band LOW HIGH]` | Touchstone file from `wrs2p` (`# Hz S RI R 50`), band 1.9 to 2.4 GHz by default | `s21_min_db`, `s21_window_db`, `s11_max_db` |
 | `stab FILE.s2p [--band LOW HIGH]` | the same, band 0.1 to 10 GHz by default | `k_min`, `delta_max` |
 | `noise FILE.raw [--band LOW HIGH] [--rs OHM]` | raw file of the `noise1` plot, source 50 ohm by default | `nf_max_db` |
-| `twotone --f1 F1 --f2 F2 --load R --vector NAME --name FIGURE [--off FILE PIN --off-name OFF --gain-name GAIN] FILE PIN [FILE2 PIN2]` | one or two linearized transient records, and one with the sinker's bias off | `FIGURE`, `FIGURE_im3_slope` with two records, and with `--off` the IIP3 `OFF` of that record and `GAIN`, the lower record's IIP3 less `OFF` |
+| `twotone --f1 F1 --f2 F2 --load R --vector NAME --name FIGURE [--off FILE PIN ... --off-name OFF --gain-name GAIN] FILE PIN [FILE PIN ...]` | one linearized transient record, or one for each level of a ladder, and records with the sinker's bias off | `FIGURE` and `STEM_floor_db`, with a ladder also `FIGURE_im3_slope` and `STEM_pin_dbm`, and with `--off` the IIP3 `OFF` of the off record at the lower level of the pair, `OFFSTEM_floor_db` and `GAIN`, the IIP3 less `OFF` |
+| `needs --f1 F1 --f2 F2 --load R --level L --write FILE FILE PIN [FILE PIN ...]` | the records of a ladder that exist so far | none; writes `needed` (1 or 0) into FILE, for the deck that runs the ladder |
 | `tone --f F --pin PIN --load R --vector NAME FILE` | one linearized transient record | `gain_db` |
 | `wake FILE --pd NAME --core NAME --buffer NAME --sinker NAME [--threshold V] [--tail S]` | transient record of the power-down bench | `settle_us`, `core_ma`, `buffer_ma`, `sinker_ua` |
 
@@ -28,7 +29,9 @@ The band figures use every point of the file from the low to the high edge, edge
 | `delta_max` | highest \|Δ\| = \|S11 S22 - S12 S21\| in band |
 | `nf_max_db` | highest 10 log10(1 + inoise² / (4 k T0 Rs)) in band, T0 = 290 K |
 | IIP3 (`--name`) | PIN + (P_fund - P_im3) / 2, from the weaker fundamental and the stronger IM3 product, in dBm |
-| `FIGURE_im3_slope` | IM3 level change per dB of input between the two records |
+| `STEM_floor_db` | stronger IM3 product less the floor, the lower of the pair's two records |
+| `STEM_pin_dbm` | PIN of the lower record of the pair that the ladder settled on |
+| `FIGURE_im3_slope` | IM3 level change per dB of input between the two records of that pair |
 | `gain_db` | output power at F into the load less the available input power PIN |
 | `settle_us` | time from the second PD falling edge until the core current last lies outside ±1 % of its final value |
 | `core_ma`, `buffer_ma`, `sinker_ua` | final currents, as magnitudes |
@@ -41,7 +44,15 @@ The noise figure assumes that `inoise_spectrum` is referred to the source voltag
 
 The `tone` and `twotone` records must come from `linearize`, because the FFT is taken with no window. The time step must be uniform within 1e-6 of the step. The record must hold a whole number of periods of every tone and of the 5 MHz grid, within 1e-3 of a period. A record that ends on the first sample of the next period, as `linearize` writes it, has that sample dropped. Output power is |A|² / (2 R) for a peak amplitude A. PIN is the available power of each tone, in dBm.
 
-With two records, `twotone` requires an IM3 slope of 3 ± 0.3 dB/dB and a fundamental slope of 1 ± 0.1 dB/dB, and it reports the IIP3 of the record with the lower PIN.
+STEM is the figure's name without a trailing `_dbm` (`iip3_d_dbm` gives `iip3_d_floor_db`).
+
+## Two-tone checks
+
+The floor of a record is the level of the strongest of three empty bins, half a tone spacing below f1, between the tones and half a spacing above f2 (2.130, 2.140 and 2.150 GHz for tones at 2.135 and 2.145 GHz). No intermodulation product of any order falls there, so what they hold is numerical error and the leakage of unfinished settling. An intercept is reported only where the floor of every record it uses lies at least 20 dB under the record's stronger IM3 product.
+
+A pair of records must also show an IM3 slope of 3 ± 0.3 dB/dB and a fundamental slope of 1 ± 0.1 dB/dB, which places both in the cubic region. Near a cancellation null of the third-order term the fifth order takes over at the higher level and the slope leaves 3. The levels of a ladder are therefore tried as pairs of neighbours from the highest down (-30/-25, -35/-30 and -40/-35 dBm a tone in the benches), and the first pair that passes both checks gives the IIP3 of its lower record. When no pair passes, no figure is printed.
+
+`twotone` reads a record only when the walk down the ladder reaches it, so the records below the pair that passes need not exist. A deck that runs the ladder asks `needs` before each level below the first pair. The answer is 1 when, for any vector of the records, every pair above has failed and the walk stops at that level. The deck loads the answer with `load` and stops when it is 0.
 
 ## Wake-up checks
 
@@ -80,7 +91,8 @@ an expected file unwritten.
 
 | step | decks | result |
 | --- | --- | --- |
-| transistor runs | transistor_twotone, transistor_twotone_hi, transistor_nosinker, transistor_ac, transistor_wake | two-tone records at -30 and -25 dBm a tone and with the sinker's bias off, AC gain to D and RFOUT, input and output impedance, noise, wake-up and supply current |
+| transistor runs | transistor_twotone, transistor_nosinker, transistor_ac, transistor_wake | two-tone records at -30 and -25 dBm a tone and with the sinker's bias off at -30 dBm, AC gain to D and RFOUT, input and output impedance, noise, wake-up and supply current |
+| ladder | transistor_twotone, transistor_nosinker | at -35 and then -40 dBm, with the sinker's bias on and off, only while a pair above fails at D or at RFOUT |
 | output stage alone | follower_twotone | lna_buffer with lna_bias, driven at the drain's bias with the drain's tone amplitude at both levels |
 | fit | | model_card.spice and model_parameters.json |
 | model runs | model_ac, model_twotone, model_compression, model_wake | the fitted model at 1.9 to 2.4 GHz |
@@ -97,14 +109,33 @@ an expected file unwritten.
 | `ion`, `ipd` | supply current at the end of the wake-up record and just before the second PD falling edge |
 | `tau` | the time constant of two equal first-order stages with the transistors' 1% settling time |
 
+The two-tone decks take each tone's level from `-D level=N` on the ngspice
+command line, so one deck serves every level of the ladder. D and RFOUT each
+settle on their own pair. The record with the sinker's bias off is taken at
+the lower level of that pair, because the sinker's gain compares two IIP3 at
+one level, and the core's cubic term is fitted from the drain records of the
+pair at D. `MEISINK_JOBS` caps the simulations that run at once (by default
+every simulation of a step runs in parallel).
+
 The bench prints the model's `iip3_min_dbm` (two tones 5 MHz either side of
-seven frequencies from 1.9 to 2.4 GHz, 3:1 slope checked at each),
-`p1db_min_dbm`, `iip3_2140_dbm`, `wake_us`, the transistors'
-`transistor_iip3_dbm` at RFOUT and `transistor_iip3_d_dbm` at D with their
-slopes checked, the same with the sinker's bias off and the sinker's gains,
-`iip3_error_db` (model against transistors at 2.14 GHz), and the largest
-differences between model and transistors in band of S11, gain and noise
-figure (`s11_error_db`, `gain_error_db`, `nf_error_db`).
+seven frequencies from 1.9 to 2.4 GHz, 3:1 slope and floor checked at each)
+with the lowest floor margin of that sweep, `iip3_floor_db`,
+`p1db_min_dbm`, `iip3_2140_dbm` and `wake_us`. From the transistors it prints
+the following, at RFOUT under the names shown and at D with `_d` after
+`transistor_iip3`.
+
+| figure | meaning |
+| --- | --- |
+| `transistor_iip3_dbm` | IIP3 of the pair that the ladder settled on |
+| `transistor_iip3_im3_slope`, `transistor_iip3_floor_db` | its IM3 slope and floor margin |
+| `transistor_iip3_pin_dbm` | the lower level of that pair |
+| `transistor_iip3_off_dbm`, `transistor_iip3_off_floor_db` | IIP3 and floor margin with the sinker's bias off, at that level |
+| `sinker_gain_db`, `sinker_gain_d_db` | IIP3 with the sinker's bias on less with it off, at RFOUT and at D |
+| `sinker_ua`, `core_ma` | sinker current (I(Ls) - I(Ld)) and core current (I(Ld)) at the operating point |
+
+It also prints `iip3_error_db` (model against transistors at 2.14 GHz), and
+the largest differences between model and transistors in band of S11, gain
+and noise figure (`s11_error_db`, `gain_error_db`, `nf_error_db`).
 
 ## Tests
 
