@@ -86,7 +86,7 @@ def time_mean(time, wave, start, stop):
     return float(area / (stop - start))
 
 
-def settling_time(time, wave, start, final, band=SETTLE_BAND):
+def settling_time(time, wave, start, final, band=SETTLE_BAND, name="core current"):
     """Time from start until the wave last lies outside final +/- band |final|.
 
     Returns 0 when the wave stays in the band from start on. Fails when
@@ -106,7 +106,7 @@ def settling_time(time, wave, start, final, band=SETTLE_BAND):
         return 0.0
     last = outside[-1]
     if last == points.size - 1:
-        raise MeasurementError("core current is still outside its settling band at the end of the record")
+        raise MeasurementError(f"{name} is still outside its settling band at the end of the record")
     fraction = excess[last] / (excess[last] - excess[last + 1])
     return float(points[last] + fraction * (points[last + 1] - points[last]) - start)
 
@@ -118,7 +118,7 @@ def _relative_error(value, reference):
 
 
 def wake_figures(time, pd, core, buffer, sinker, threshold=None, tail=0.5e-6):
-    """settle_us, core_ma, buffer_ma and sinker_ua after the record checks."""
+    """settle_us, sinker_settle_us, core_ma, buffer_ma and sinker_ua after the record checks."""
     time = _check_time(time)
     if not tail > 0:
         raise MeasurementError(f"tail must be positive, not {tail:g} s")
@@ -160,8 +160,10 @@ def wake_figures(time, pd, core, buffer, sinker, threshold=None, tail=0.5e-6):
             )
 
     settle = settling_time(time, core, edges.second_wake, final["core"])
+    sinker_settle = settling_time(time, sinker, edges.second_wake, final["sinker"], name="sinker current")
     return {
         "settle_us": settle * 1e6,
+        "sinker_settle_us": sinker_settle * 1e6,
         "core_ma": abs(final["core"]) * 1e3,
         "buffer_ma": abs(final["buffer"]) * 1e3,
         "sinker_ua": abs(final["sinker"]) * 1e6,

@@ -51,23 +51,39 @@ def wake_current(time, final, tau, first=None, off_tau=20e-9):
     return current
 
 
-def record(core_final=CORE, buffer_tau=50e-9, end=END):
+def record(core_final=CORE, buffer_tau=50e-9, end=END, core_tau=TAU, sinker_tau=TAU):
     time = sample_times(end)
     return (
         time,
         pd_wave(time),
-        wake_current(time, core_final, TAU, first=CORE),
+        wake_current(time, core_final, core_tau, first=CORE),
         wake_current(time, BUFFER, buffer_tau),
-        wake_current(time, SINKER, 0.1e-6),
+        wake_current(time, SINKER, sinker_tau),
     )
 
 
 def test_known_exponential():
     figures = wake_figures(*record())
     assert figures["settle_us"] == pytest.approx(TAU * math.log(100) * 1e6, abs=2e-3)
+    assert figures["sinker_settle_us"] == pytest.approx(TAU * math.log(100) * 1e6, abs=2e-3)
     assert figures["core_ma"] == pytest.approx(5.0, rel=1e-6)
     assert figures["buffer_ma"] == pytest.approx(2.0, rel=1e-6)
     assert figures["sinker_ua"] == pytest.approx(40.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("core_tau, sinker_tau", [(0.1e-6, 0.25e-6), (0.25e-6, 0.1e-6)])
+def test_sinker_settles_on_its_own(core_tau, sinker_tau):
+    figures = wake_figures(*record(core_tau=core_tau, sinker_tau=sinker_tau))
+    assert figures["settle_us"] == pytest.approx(core_tau * math.log(100) * 1e6, abs=2e-3)
+    assert figures["sinker_settle_us"] == pytest.approx(sinker_tau * math.log(100) * 1e6, abs=2e-3)
+
+
+def test_sinker_still_moving_at_the_end():
+    time, pd, core, buffer, sinker = record()
+    # a 3 % step over the last 20 ns, which the final mean hardly sees
+    sinker = np.where(time > END - 20e-9, sinker * 1.03, sinker)
+    with pytest.raises(MeasurementError, match="sinker current is still outside its settling band"):
+        wake_figures(time, pd, core, buffer, sinker)
 
 
 def test_edges():
@@ -149,8 +165,9 @@ def test_wake_command(tmp_path, cli):
 
     code, figures, error = cli(*arguments)
     assert code == 0, error
-    assert list(figures) == ["settle_us", "core_ma", "buffer_ma", "sinker_ua"]
+    assert list(figures) == ["settle_us", "sinker_settle_us", "core_ma", "buffer_ma", "sinker_ua"]
     assert figures["settle_us"] == pytest.approx(0.4605, abs=2e-3)
+    assert figures["sinker_settle_us"] == pytest.approx(0.4605, abs=2e-3)
 
     code, figures, error = cli(*arguments, "--tail", "4e-6")
     assert code == 1 and figures == {}

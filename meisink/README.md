@@ -12,7 +12,7 @@ The testbenches of the LNA are plain ngspice decks. After each run the post scri
 | `twotone --f1 F1 --f2 F2 --load R --vector NAME --name FIGURE [--off FILE PIN ... --off-name OFF --gain-name GAIN] FILE PIN [FILE PIN ...]` | one linearized transient record, or one for each level of a ladder, and records with the sinker's bias off | `FIGURE` and `STEM_floor_db`, with a ladder also `FIGURE_im3_slope` and `STEM_pin_dbm`, and with `--off` the IIP3 `OFF` of the off record at the lower level of the pair, `OFFSTEM_floor_db` and `GAIN`, the IIP3 less `OFF` |
 | `needs --f1 F1 --f2 F2 --load R --level L --write FILE FILE PIN [FILE PIN ...]` | the records of a ladder that exist so far | none; writes `needed` (1 or 0) into FILE, for the deck that runs the ladder |
 | `tone --f F --pin PIN --load R --vector NAME FILE` | one linearized transient record | `gain_db` |
-| `wake FILE --pd NAME --core NAME --buffer NAME --sinker NAME [--threshold V] [--tail S]` | transient record of the power-down bench | `settle_us`, `core_ma`, `buffer_ma`, `sinker_ua` |
+| `wake FILE --pd NAME --core NAME --buffer NAME --sinker NAME [--threshold V] [--tail S]` | transient record of the power-down bench | `settle_us`, `sinker_settle_us`, `core_ma`, `buffer_ma`, `sinker_ua` |
 
 File arguments are taken relative to `--dir`. Without it they are relative to `$SIGNOFF_DIR`, and without that to the current folder. A command that cannot compute every figure prints none of them. It writes the reason to stderr and exits with status 1 (status 2 for a usage error). Values are printed with six significant digits.
 
@@ -34,6 +34,7 @@ The band figures use every point of the file from the low to the high edge, edge
 | `FIGURE_im3_slope` | IM3 level change per dB of input between the two records of that pair |
 | `gain_db` | output power at F into the load less the available input power PIN |
 | `settle_us` | time from the second PD falling edge until the core current last lies outside ±1 % of its final value |
+| `sinker_settle_us` | the same for the sinker's current |
 | `core_ma`, `buffer_ma`, `sinker_ua` | final currents, as magnitudes |
 
 K is computed wherever S12 S21 is not exactly zero, however small S12 is. A point with S12 S21 equal to zero fails the command.
