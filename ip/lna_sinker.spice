@@ -16,18 +16,11 @@ XMDC IBP VCP DX VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=1.45 pd=
 XCVCP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * coupling from G, 3 pF, large against the sinker's gate
-XCC G CN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-
-* gate series, about 15 ohm, seven 5.73 um segments
-XRPH1 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRPH2 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRPH3 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRPH4 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRPH5 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRPH6 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRPH7 CN PG VSS sky130_fd_pr__res_high_po w=5.73 l=0.53
+* no series resistor: the cascode's node already lags the sinker's current, and a
+* resistor there was the largest noise source after M1
+XCC G PG sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * gate bias, about 18 kohm: Rb (Cc + Cgp) near 60 ns
-XRB IBP CN VSS sky130_fd_pr__res_high_po w=0.69 l=36.35
+XRB IBP PG VSS sky130_fd_pr__res_high_po w=0.69 l=36.35
 
 .ends lna_sinker

@@ -12,7 +12,7 @@
 XCIN RFIN LGIN sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * lumped inductors, off the drawn core
-XLG LGIN G ind_q10 l=5.6n $ retuned for the drawn core's capacitance on G and PG
+XLG LGIN G ind_q10 l=6.0n $ centres S11 on the band with the drawn core's capacitance on G and PG
 XLS S VSS ind_q10 l=0.85n
 XLD VDD D ind_q10 l=8n
 
