@@ -17,7 +17,7 @@ XDUT rfin rfout pd vdd 0 meisink
 * the sinker's current is what Ls carries beyond Ld, read outside the drawn core
 save i(VDD) v(vdd) l.xdut.xld.l1#branch l.xdut.xls.l1#branch
 * sinker and bias device headroom, from node voltages alone
-save v(xdut.xcore.xsinker.px) v(xdut.xcore.x) v(xdut.xcore.xsinker.dx) v(xdut.ibp)
+save v(xdut.xcore.px) v(xdut.xcore.x) v(xdut.xcore.dx) v(xdut.ibp)
 tran 2n 4u uic
 let power = -i(VDD)*v(vdd)
 meas tran supply_w avg power from=3.5u to=4u
@@ -30,10 +30,10 @@ let sinker_ua = sinker_a*1e6
 print supply_mw core_ma sinker_ua
 
 * source-drain voltages of Mp, its cascode Mpc, the bias device Md and its cascode Mdc
-let sd_mp = v(vdd) - v(xdut.xcore.xsinker.px)
-let sd_mpc = v(xdut.xcore.xsinker.px) - v(xdut.xcore.x)
-let sd_md = v(vdd) - v(xdut.xcore.xsinker.dx)
-let sd_mdc = v(xdut.xcore.xsinker.dx) - v(xdut.ibp)
+let sd_mp = v(vdd) - v(xdut.xcore.px)
+let sd_mpc = v(xdut.xcore.px) - v(xdut.xcore.x)
+let sd_md = v(vdd) - v(xdut.xcore.dx)
+let sd_mdc = v(xdut.xcore.dx) - v(xdut.ibp)
 meas tran vsd_mp avg sd_mp from=3.5u to=4u
 meas tran vsd_mpc avg sd_mpc from=3.5u to=4u
 meas tran vsd_md avg sd_md from=3.5u to=4u

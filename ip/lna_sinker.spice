@@ -1,5 +1,5 @@
 * folded pmos imd sinker with its cascode
-.subckt lna_sinker G X IBP VCP PG PGM VDD VSS
+.subckt lna_sinker G X IBP VCP PG PGM PX DX VDD VSS
 
 * sinker, 80 x 5 um in moderate inversion: positive third-order term, gate about 0.38 pF
 XMP PX PGM VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80 ad=58 as=58 pd=423.2 ps=423.2
@@ -20,7 +20,8 @@ XCVCP VCP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * resistor there was the largest noise source after M1
 XCC G PG sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* gate bias, about 18 kohm: Rb (Cc + Cgp) near 60 ns
-XRB IBP PG VSS sky130_fd_pr__res_high_po w=0.69 l=36.35
+* gate bias, about 12 kohm: Rb (Cc + Cgp) near 40 ns, so the sinker's gate, which G's
+* rise pushes above VDD on every wake, is back within 1% of its current in 0.9 us at ss_cold
+XRB IBP PG VSS sky130_fd_pr__res_high_po w=0.69 l=24.2
 
 .ends lna_sinker
