@@ -39,7 +39,6 @@ SINKER = {
     "XMD": {"fingers": 8},  # 5 um fingers, in pairs among Mp's units
     "XMDC": {"fingers": 2},  # 5 um fingers, beside the row
     "XRB": {"w": 0.69, "l": 36.35},
-    "XRPH": {"segments": 7, "w": 5.73, "l": 0.53},
     "XCVCP": {"w": 30.0, "l": 30.0},
 }
 
@@ -298,24 +297,20 @@ def mim(drawing, x1, y1, w, l):
     return {"capm": (x1, y1, x1 + w, y1 + l), "bottom": bottom, "top": top}
 
 
-def high_po(drawing, x1, y1, w, l, vertical=True, implants=True):
-    """res_high_po of the kit's width w, upright or lying, with its two heads' met1 boxes returned low end first.
+def high_po(drawing, x1, y1, w, l):
+    """res_high_po of the kit's width w, upright, with its two heads' met1 boxes returned low end first.
     The body's marker is drawn exactly l long. Magic cuts 0.08 um of contact overlap from each end of the body and
     adds 0.16 um back, so it extracts l."""
     d = drawing
     head = 2.08
     length = l + 2 * head
-    if vertical:
-        box = lambda a1, b1, a2, b2: (x1 + a1, y1 + b1, x1 + a2, y1 + b2)
-    else:
-        box = lambda a1, b1, a2, b2: (x1 + b1, y1 + a1, x1 + b2, y1 + a2)
+    box = lambda a1, b1, a2, b2: (x1 + a1, y1 + b1, x1 + a2, y1 + b2)
     d.rect("poly", *box(0, 0, w, length))
     d.rect("polyres", *box(0, head, w, head + l))
-    if implants:
-        side = max(0.2, snap((1.27 - w) / 2 + GRID / 2))  # rpm at least 1.27 wide
-        d.rect("rpm", *box(-side, -0.2, w + side, length + 0.2))
-        d.rect("psdm", *box(-0.11, -0.11, w + 0.11, length + 0.11))
-        d.rect("npc", *box(-0.095, -0.095, w + 0.095, length + 0.095))
+    side = max(0.2, snap((1.27 - w) / 2 + GRID / 2))  # rpm at least 1.27 wide
+    d.rect("rpm", *box(-side, -0.2, w + side, length + 0.2))
+    d.rect("psdm", *box(-0.11, -0.11, w + 0.11, length + 0.11))
+    d.rect("npc", *box(-0.095, -0.095, w + 0.095, length + 0.095))
     count = math.floor((w - 0.69) / 0.71 + 1e-6) + 1
     start = snap((w - (count - 1) * 0.71 - 0.19) / 2)
     heads = []
@@ -386,18 +381,16 @@ def ties(d, row, net, track):
             d.cuts("via", 0.15, 0.17, px1 + 0.055, track[0] + 0.085, px2 - 0.055, track[1] - 0.085)
 
 
-def bias_resistor(d, x0, top, ibp_track, cn_head, bottom):
-    """Rb upright with its body ending at top: its IBP head up on met4 to the IBP track, its CN head
-    along the bottom edge to a head of Rph."""
+def bias_resistor(d, x0, top, ibp_track):
+    """Rb upright with its body ending at top: its IBP head up on met4 to the IBP track, its PG head
+    stacked to met3 and returned."""
     device = SINKER["XRB"]
     low, high = high_po(d, x0, top - device["l"] - 4.16, device["w"], device["l"])
     d.stack("m1", "m4", *high)
     d.rect("m4", high[0], high[1], high[2], ibp_track[1])
     d.stack("m2", "m4", high[0], ibp_track[0], high[2], ibp_track[1])
-    d.stack("m1", "m2", *low)
-    d.rect("m2", low[0], bottom, low[2], low[3])
-    d.rect("m2", cn_head[0], bottom, low[2], bottom + 0.6)
-    d.rect("m2", cn_head[0], bottom, cn_head[2] - 1.0, cn_head[3])
+    d.stack("m1", "m3", *low)
+    return low
 
 
 # Floorplan
@@ -408,7 +401,9 @@ def draw(d):
     # cascode: M1 in two halves about the replica, M2 above from M1's left end toward the sinker
     half = ["S"] + ["GM1"] * 20 + ["S"], ["S", "S"] + ["X", "S"] * 10 + ["S"]
     left = Row(d, "nfet", xn, base, 4.0, 0.15, *half)
-    centre = Row(d, "nfet", left.x1 + 0.8, base, 4.0, 0.15, ["VSS", "IBN", "IBN"], ["VSS", "VSS", "IBN", "IBN"])
+    # the replica's extra 0.3 um goes 0.2 um down and 0.1 um up, not evenly, because its dummy pads
+    # above must keep the npc space to M2's
+    centre = Row(d, "nfet", left.x1 + 0.8, base - 0.2, 4.3, 0.15, ["VSS", "IBN", "IBN"], ["VSS", "VSS", "IBN", "IBN"])
     right = Row(d, "nfet", centre.x1 + 0.8, base, 4.0, 0.15, *half)
     m1_right = right.x1
     cascode = Row(d, "nfet", xn + 2.19, base + 6.6, 3.0, 0.15, ["D"] + ["CG"] * CASCODE_FINGERS + ["D"],
@@ -421,8 +416,8 @@ def draw(d):
     for row in (left, right):
         row.bar("S", 0.25, 1.75)
         row.bar("X", 2.25, 3.75)
-    centre.bar("VSS", 0.25, 1.75, via2=False)
-    centre.bar("IBN", 2.25, 3.75, via2=False)
+    centre.bar("VSS", 0.45, 1.95, via2=False)
+    centre.bar("IBN", 2.45, 3.95, via2=False)
     cascode.bar("X", 0.2, 1.3)
     cascode.bar("D", 1.75, 2.8)
 
@@ -574,34 +569,18 @@ def draw(d):
     d.stack("m1", "m4", *low)
     d.rect("m4", low[0], low[1], cex["top"][0] + 0.5, low[3])
 
-    # Rph beside Cc, hanging from the channel: CN on the left heads, PG on the right
-    phase = SINKER["XRPH"]
-    pitch = phase["w"] + 0.4
-    rph_x, rph_y = cc["bottom"][2] + 1.5, base - 3.49 + 0.4 - phase["segments"] * pitch
-    tops = []
-    for n in range(phase["segments"]):
-        cn_head, pg_head = high_po(d, rph_x, rph_y + n * pitch, phase["w"], phase["l"], vertical=False, implants=False)
-        d.stack("m1", "m3", *cn_head)
-        d.stack("m1", "m3", *pg_head)
-        tops.append((cn_head, pg_head))
-    rph_box = (rph_x, rph_y, rph_x + phase["l"] + 4.16, rph_y + phase["segments"] * pitch - 0.4)
-    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
-        d.rect(layer, rph_box[0] - margin, rph_box[1] - margin, rph_box[2] + margin, rph_box[3] + margin)
-    d.rect("m3", cc["bottom"][2] - 0.5, rph_y, tops[0][0][2], tops[-1][0][3])
-    rb_top = base - 1.69
-    bottom = min(rph_y, rb_top - SINKER["XRB"]["l"] - 4.16) - 2.5
-    pg_x = (tops[0][1][0], tops[0][1][2])
-    d.rect("m3", pg_x[0], bottom + 1.0, pg_x[1], tops[-1][1][3])
+    # Rb right of Cc, up to the IBP track, with PGM's column between them
+    pgm_x = (cc["bottom"][2] + 0.6, cc["bottom"][2] + 1.6)
+    rb_x = pgm_x[1] + 1.2
+    rb_low = bias_resistor(d, rb_x, base - 1.69, ibp_track)
 
-    # PGM along the channel above Cc, down beside PG
-    pgm_x = (pg_x[1] + 0.6, pg_x[1] + 1.6)
+    # PG: Cc's bottom plate straight across to Rb's low head, the port on it
+    pg = (cc["bottom"][2] - 0.5, cc["bottom"][1], rb_low[2], rb_low[3])
+
+    # PGM along the channel above Cc, down to just above PG
     d.rect("m4", xp - 1.2, base - 2.5, xp - 0.4, base + 1.6)
     d.rect("m4", xp - 1.2, base - 2.5, pgm_x[1], base - 1.5)
-    d.rect("m4", pgm_x[0], bottom + 1.0, pgm_x[1], base - 1.5)
-
-    # Rb right of Rph, up to the IBP track
-    rb_x = pgm_x[1] + 1.2
-    bias_resistor(d, rb_x, rb_top, ibp_track, tops[0][0], bottom)
+    d.rect("m4", pgm_x[0], pg[3] + 0.5, pgm_x[1], base - 1.5)
 
     # Cvcp under the sinker: VCP down from its track on met4, VSS along the channel from the cascode's ring
     size = SINKER["XCVCP"]
@@ -625,8 +604,8 @@ def draw(d):
     d.label("m2", "IBN", xn - 6.2, ibn_track[0], xn - 4.2, ibn_track[1])
     d.label("m2", "IBP", right_edge - 2.0, ibp_track[0], right_edge, ibp_track[1])
     d.label("m2", "VCP", right_edge - 2.0, vcp_track[0], right_edge, vcp_track[1])
-    d.label("m3", "PG", pg_x[0], bottom + 1.0, pg_x[1], bottom + 3.0)
-    d.label("m4", "PGM", pgm_x[0], bottom + 1.0, pgm_x[1], bottom + 3.0)
+    d.label("m3", "PG", *pg)
+    d.label("m4", "PGM", pgm_x[0], pg[3] + 0.5, pgm_x[1], pg[3] + 2.5)
     d.label("m2", "PD", xn - 6.2, pd_track[0], xn - 4.2, pd_track[1])
     d.label("m3", "VDD", right_edge - 2.0, yp + 3.5, right_edge, yp + 4.75)
     d.label("m3", "VSS", xn - 6.2, base + 14.0, xn - 4.2, base + 16.0)
