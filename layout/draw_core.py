@@ -38,7 +38,7 @@ SINKER = {
     "XMPC": {"fingers": 20},  # 5 um fingers, in pairs inside Mp's units
     "XMD": {"fingers": 8},  # 5 um fingers, in pairs among Mp's units
     "XMDC": {"fingers": 2},  # 5 um fingers, beside the row
-    "XRB": {"w": 0.69, "l": 36.35},
+    "XRB": {"w": 0.69, "l": 24.2},
     "XCVCP": {"w": 30.0, "l": 30.0},
 }
 
