@@ -224,3 +224,68 @@ the specification failed. The findings are margins.
        take the power that is left at tt. The sinker's current per corner is
        printed by the model, twotone and power benches.
      - model, twotone and power benches
+
+Review of the drawn core, the model and the second-phase plan
+-------------------------------------------------------------
+
+The landed design was read again as netlists, benches, waveforms and the
+model, and the plan for the cascoded sinker was checked with operating-point
+and AC decks. The findings that the cascoded sinker answers follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G4
+     - The output stage's own IIP3 referred to RFIN is 0.14 dB under the
+       core's at tt and 2.75 dB under at ff_hot, so it, not the core, limits
+       the IIP3 at RFOUT, and the sinker's gain at D shrinks at RFOUT.
+     - hides the sinker at the output
+     - The sinker's rows are taken at D, where the core alone sets them; the
+       rows at RFOUT name the output stage as the part that limits them. The
+       stage itself is the next change.
+     - model bench, every corner: transistor IIP3 at D and at RFOUT with the
+       sinker's bias on and off (rows sinker_gain_d, sinker_gain_d_typical,
+       iip3_d, iip3_d_typical, stretch row sinker_gain_out)
+   * - G6
+     - At ss_cold the core's current is within 1% 0.75 us after PD falls but
+       the sinker's only at 1.06 us, and no row times the sinker.
+     - the IIP3 is late after a wake
+     - The wake bench times the sinker's current, read as I(Ls) - I(Ld)
+       outside the drawn core, and Rb is 12 kohm (see H5).
+     - wake bench, every corner (row sinker_wake, 1.0 us)
+   * - H1
+     - A cascode gate at a fixed offset from VDD turns the sinker off at
+       ss_cold or leaves Mp in triode at ff_hot.
+     - blocks the sinker
+     - VCP is VDD less about 0.4 V less the source-gate voltage of a diode
+       at Mpc's current density; the drop comes from the VGS/R leg's current,
+       which holds it within 0.38 to 0.42 V. Mp has 0.35 to 0.41 V and Mpc
+       0.53 to 0.64 V at the five corners on the schematic.
+     - power bench, every corner (rows sinker_headroom and
+       sinker_cascode_headroom, 0.3 V); the crossings
+   * - H2
+     - The node between Mp and Mpc lags the sinker's current by 26 to 66
+       degrees, which a larger Rph would add to.
+     - risks the sinker's gain
+     - Mpc is a quarter of Mp and shares its drain diffusion per unit, so PX
+       carries about 63 fF of wiring. The phase split of the two IM3 currents
+       at every corner was measured before Rph was chosen, and Rph was then
+       removed. The phase left at ff_cold comes from the core and is recorded
+       (design failures, "Sinker phase over the corners").
+     - model bench, every corner, sinker's bias on and off; the phase split
+       of the study runs in the design failures
+   * - H5
+     - With PD high the sinker's gate goes to VDD, and VCP must slew 0.9 to
+       1.35 V on a wake, so the sinker misses 1% at 1 us at ss_cold.
+     - risks the sinker's wake row
+     - VCP is pulled to VSS with PD high and its replica charges it from
+       below. Rb is 12 kohm, so Rb (Cc + Cgp) is about 40 ns; a power-down
+       level of VSS on the sinker's gate was tried and left it slower (design
+       failures, "Sinker wake after power-down").
+     - wake bench, every corner (rows sinker_wake and wake_up)

@@ -390,3 +390,152 @@ runs its two levels and the sinker-off record side by side. A clean-clone CI
 then took 29.6 minutes (1775 s) with the levels in sequence and 25.9 minutes
 (1555 s) with them side by side (revision 2ab9e8a), of which the rows took
 1317 s and the faults 150 s.
+
+Two-tone floor at the 8 ps step
+-------------------------------
+
+Once the sinker was cascoded, the IM3 at D fell to 90 dB or more under the
+tones, and the two-tone records at a fixed 8 ps step with reltol 1e-5 showed
+their limit. The empty bins 5 MHz either side of the tones, where no product
+of any order falls, sat only about 107 dB under the tones. An IM3 product at
+-35 dBm a tone came out at -118.7 and -114.6 dBV for the lower and upper
+product, where a 2 ps run gave -115.6 and -115.4 dBV. A reltol of 1e-6 at 8 ps
+was worse (-103 dBV), because the simulator then cut its steps unevenly and
+linearize interpolated across them. A fixed 4 ps step with vntol 1e-8 and
+abstol 1e-14 agrees with the 2 ps run within 0.1 dB and puts the empty bins
+about 135 dB under the tones. With the sinker's bias on, the empty bins also
+held the settling of the sinker's gate (Rb (Cc + Cgp), then about 65 ns), so
+the tones now run 100 ns before the 200 ns record. Every transistor two-tone
+uses these settings, reports its floor margin, and gives an intercept only
+where the floor sits 20 dB or more under the IM3 and the slope holds. Runs:
+one tt record of the cascoded schematic at 8, 4 and 2 ps, written for this
+comparison.
+
+VCP drop from the reference's current
+-------------------------------------
+
+The first cascode gate took its drop below VDD from a resistor carrying one
+unit of the beta multiplier's current. That current runs close to weak
+inversion, so the drop followed it from 0.21 V at ss_cold to 0.33 V at
+ff_hot, and Mp's source-drain voltage spread from 0.21 to 0.34 V, under the
+0.3 V that the sinker needs at ss_cold. The drop now carries the VGS/R leg's
+current (about 8 uA through 41 um of 0.35 um res_high_po) and only 1 uA of
+the reference's, through the replica diode. Mp then holds 0.35 to 0.41 V and
+Mpc 0.53 to 0.64 V at the five corners (operating points of the schematic).
+
+Sinker phase over the corners
+-----------------------------
+
+The cascode lifts the sinker's gain at D well above the clamped design's at
+tt and ss_cold, but the rows of 3 dB at D at every corner and +8 dBm at D at
+every corner are missed at ff_cold, and the IIP3 row also at ss_cold and
+ss_hot. The split of the IM3 at D into M1's part (sinker's bias off) and the
+sinker's part (on less off) gives the cause. The sinker's IM3 stays 50 to 58
+degrees from anti-phase with M1's at ff_cold at any sinker current from 130 to
+430 uA, against 1 to 24 degrees at tt, so no current cancels more than about
+1.5 dB there. A capacitance on PX lags the sinker's current and brings
+ff_cold into line (0.3 pF: 2 to 11 degrees at 130 to 190 uA), but the lag
+falls as the current, and so the cascode's gm, rises, and ss_hot then needs
+more than 430 uA where ff_cold needs less than about 230 uA. The sinker's
+current would have to rise 1.9 times or more from ff_cold to ss_hot, and
+every current that the bias block can give (units of the reference at any
+length, of the VGS/R leg, lvt or hvt devices) runs 0.8 to 1.0 times from
+ff_cold to ss_hot. The attempts, with the gain on the IIP3 at D in dB
+(transistor two-tone at -35 and -30 dBm a tone, slope within 3 +/- 0.3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - 1: cascode, bias device on four reference units (213 uA at tt), Rph
+       15 ohm, 1:40 replica (extracted core)
+     - 6.90
+     - 5.00
+     - 2.33
+     - 4.03
+     - 1.55
+   * - 2: the same with 0.15 pF added on PX, ideal sinker current set per
+       corner (schematic, best of five currents from 130 to 440 uA, one
+       level of -30 dBm, no slope check)
+     - 8.87
+     - 8.95
+     - 6.35
+     - 8.10
+     - 7.28
+   * - 2, with one current ratio for every corner, as the bias block gives
+       (read from the same sweep)
+     - about 1.4 dB at the worse of ss_hot and ff_cold
+     -
+     -
+     -
+     -
+   * - 3: final core, no Rph, 4.3 um replica, Lg 6.0 nH, four units
+       (extracted core)
+     - 5.72
+     - 5.01
+     - 2.35
+     - 3.28
+     - 1.95
+
+The best current differs per corner in attempt 2 (about 265 uA at tt, 255 at
+ss_cold, more than 440 at ss_hot, 290 at ff_hot and 130 at ff_cold), which no
+bias of the kit follows. Attempt 1 met the rows at tt (6.90 dB, +11.21 dBm at
+D) but its 1:40 replica put M1 at 8.34 mA at ff_hot, over the core's 8 mA
+row, and Rph made 15% of the amplifier's own noise. In attempt 3 M1 carries
+7% less, its own IIP3 at D falls by 0.65 dB at tt (+3.53 dBm with the
+sinker's bias off), and the best of three to six units is four, 5.72 dB and
++9.24 dBm at tt. The rows at D stay in the configuration and in
+signoff/pending with these figures. Runs: transistor two-tones of the study
+decks on the extracted core and the schematic, with the sinker's bias on and
+tied off.
+
+Sinker wake after power-down
+----------------------------
+
+With 18 kohm of Rb the sinker's current reached 1% of its final value
+1.035 us after PD fell at ss_cold (schematic), over the 1.0 us row. When G
+rises by 0.93 V on a wake, Cc pushes the sinker's gate to 1.84 V, above VDD,
+and it then returns through Rb. A power-down level of VSS on PG, with a
+transmission gate opening Rb from IBP so that no current flows with PD high,
+left the gate pushed to 1.09 V and settling in about 0.56 us, because the
+gate's switches barely conduct at ss_cold near 0.78 V. Rb of 12 kohm brings
+the sinker to 0.89 us and the core to 0.73 us at ss_cold (schematic) and
+adds 0.014 dB of noise figure at tt, with no change in the two-tone at tt,
+ss_cold, ss_hot or ff_hot.
+
+M1 over its budget with the doubled cascode
+-------------------------------------------
+
+Doubling M2 raised X by about 0.1 V, and at l = 0.15 um M1's current with it.
+The extracted core fed an ideal 210 uA then drew 8.34 mA at ff_hot against
+the core's 8 mA row. A longer M2 (0.18 um) lowered X by 76 mV and the current
+only to about 8.0 mA. The replica is now one 4.3 um finger against M1's 4 um
+fingers, a ratio of about 1:37, which gives 6.50 to 7.81 mA over the corners
+of the core's own configuration.
+
+Noise figure and match of the cascoded core
+-------------------------------------------
+
+The cascoded core, drawn, gave a noise figure of 3.50 dB at tt and S11 of
+-6.81 dB at ff_hot. A split of the output noise by device put Rph at 15% of
+the amplifier's own noise, because in series with the sinker's gate it forms
+a lossy shunt on G. The cascode's node already lags the sinker's current, so
+Rph was removed: 3.25 dB at tt, but S11 at ff_hot fell to -6.37 dB with the
+match centred near 2.35 GHz. Lg of 6.0 nH in place of 5.6 nH centres the
+match again, for S11 of -7.20 dB at ff_hot and a noise figure of 3.39 dB at
+tt (study decks on the extracted core).
+
+Inner nets two levels down
+--------------------------
+
+The power bench first read Mp's drain as xdut.xcore.xsinker.px. signoff maps
+an inner net of a drawn cell to its extracted name only where the deck
+instantiates that cell itself, and benches instantiate meisink, so on the
+extraction the vector was missing and the run gave no figure. PX and DX are
+now nets of lna_core (ports of lna_sinker), whose extracted names equal the
+schematic's, and the bench reads xdut.xcore.px and xdut.xcore.dx.
