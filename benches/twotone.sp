@@ -3,9 +3,14 @@ meisink two-tone intermodulation at 2.14 GHz
 .param vdd=1.8
 .param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}
-* a fixed 4 ps step with tight vntol and abstol keeps the integration error
-* about 135 dB under the tones; a tighter reltol makes the steps uneven, and
-* linearize then interpolates between them
+* this bench judges the IIP3 at RFOUT of every mismatch sample, so it records
+* RFOUT alone; the core's intercept at D, whose IM3 sits 90 dB or more under the
+* tones and needs a 4 ps step, is the model bench's transistor two-tone at each
+* corner. At RFOUT a fixed 8 ps step with tight vntol and abstol put the record's
+* floor 29 to 40 dB under the IM3 at -30 dBm in the 20 samples at tt; the
+* measurement checks that margin in every record and walks down the ladder where
+* it falls short. A tighter reltol makes the steps uneven, and linearize then
+* interpolates between them
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 VDD vdd 0 {vdd}
@@ -41,12 +46,11 @@ foreach level -30 -25 -35 -40
   alterparam pin = $level
   reset
   * 100 ns with the tones on, because the sinker's gate settles with a time
-  * constant near 65 ns, then exactly 200 ns at 4 ps; what is left of the
-  * settling, not the step, sets the floor of the record
-  save v(rfout) v(xdut.d)
-  tran 4p 300n 100n 4p
-  linearize v(rfout) v(xdut.d)
-  write twotone_{$level}.raw v(rfout) v(xdut.d)
+  * constant near 40 ns, then exactly 200 ns at 8 ps
+  save v(rfout)
+  tran 8p 300n 100n 8p
+  linearize v(rfout)
+  write twotone_{$level}.raw v(rfout)
 end
 .endc
 .end

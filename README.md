@@ -7,25 +7,32 @@ pin with a defined wake-up. It runs from one supply of 1.7 to 1.9 V over -40 to
 50 ohm test load in parallel with 150 fF of mixer gate capacitance.
 
 ```
- RFIN -- Cin -- Lg --+-- G ----------------+                    VDD
-                     |                     |                     |
-             R1 to the replica      Cc -- Rph -- Mp (sinker)   Ld || Rdeq
-                     |                           |               |
-                    M1 ------------ X ---------- M2 ------------ D -- push-pull follower -- Cout -- RFOUT
+ RFIN -- Cin -- Lg --+-- G -------------------+                          VDD
+                     |                        |                           |
+             R1 to the replica          Cc -- PG -- Mp (sinker)         Ld || Rdeq
+                     |                              |                     |
+                     |                        VCP - Mpc (its cascode)     |
+                     |                              |                     |
+                    M1 ------------ X --------------+---- M2 ------------ D -- push-pull follower -- Cout -- RFOUT
                      |
-                    Ls                    lna_bias: beta multiplier, VGS/R leg, sinker clamp, PD inverter
+                    Ls      lna_bias: beta multiplier, VGS/R leg, IBP units, VCP replica, PD inverter
 ```
 
 The sinker Mp is a PMOS whose gate is AC-coupled to the input device's gate
-and whose drain current is folded into the cascode node X. Its first-order
-current adds to that of M1, and it is biased where its third-order term has
-the opposite sign to M1's, so the two partly cancel. Its bias device shares
-Mp's common centroid, and a clamp in lna_bias holds that device's drain one
-NMOS gate-source voltage below VDD, as X is, so the sinker's current follows
-the core's over the corners. The gate, source and drain inductors are lumped
+through Cc and whose drain current is folded into the cascode node X through
+its own PMOS cascode Mpc. Its first-order current adds to that of M1, and it
+is biased where its third-order term has the opposite sign to M1's, so the two
+partly cancel. Mpc holds Mp's drain still against the swing on X, which would
+otherwise cancel half of Mp's third-order current through its gate-drain
+terms. Mpc's gate sits on VCP, which a replica in lna_bias holds one drop of
+about 0.4 V below VDD less the source-gate voltage of a diode at Mpc's current
+density, so Mp keeps at least 0.3 V across it at every corner. Mp's bias
+device shares Mp's common centroid and has its own cascode on VCP, so its
+drain copies Mp's; four IBP units of the reference feed it, and Rb returns
+its gate voltage to Mp's gate. The gate, source and drain inductors are lumped
 models with a Q of 10, outside the drawn core. The output follower's drain
 resistor drives its current sink in antiphase, so the output stage works
-push-pull and the core, not the buffer, sets the IIP3.
+push-pull.
 
 ## Blocks
 
@@ -33,10 +40,10 @@ push-pull and the core, not the buffer, sets the IIP3.
 |---|---|---|
 | meisink | ip/meisink.spice | top level: Cin, Lg, Ls, Ld, core, bias, buffer |
 | lna_core | ip/lna_core.spice | the drawn core: cascode, sinker, replica mirror |
-| lna_cascode | ip/lna_cascode.spice | M1 (40 x 4 um), M2, Cex, Rdeq, cascode gate switch and decoupling |
-| lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its six-finger bias device, Cc, Rph, Rb |
+| lna_cascode | ip/lna_cascode.spice | M1 (40 x 4 um), M2 (80 x 3 um), Cex, Rdeq, cascode gate switch and decoupling |
+| lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its cascode Mpc (20 x 5 um), the bias device and its cascode, Cc, Rb, VCP's decoupling |
 | lna_mirror | ip/lna_mirror.spice | 1:40 replica of M1, R1, power-down pull-down |
-| lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, sinker bias clamp, PD inverter, output mirrors |
+| lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, the sinker's four IBP units, the VCP replica, PD inverter, output mirrors |
 | lna_buffer | ip/lna_buffer.spice | push-pull source follower: a 27 ohm drain resistor drives the 1:40 sink through 3 pF; output MIM |
 | ind_q10 | ip/ind_q10.spice | inductor with series loss for Q = 10 at 2.14 GHz |
 | model | model/meisink.va | Verilog-A model of the whole amplifier, fitted at each corner |
