@@ -4,7 +4,9 @@ meisink two-tone at 2.14 GHz for the model fit and its agreement
 .include top.spice
 .param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}
-* the numerics of benches/twotone.sp
+* a fixed 4 ps step with tight vntol and abstol: the IM3 at D sits 90 dB or
+* more under the tones, and an 8 ps step left the record's floor only about
+* 107 dB under them (design failures, "Two-tone floor at the 8 ps step")
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 VDD vdd 0 {vdd}
@@ -31,7 +33,7 @@ let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
 print drain_v core_ma sink_ma sinker_ua
 
 * 100 ns with the tones on, as the sinker's gate settles with a time constant
-* near 65 ns, then exactly 200 ns at 4 ps
+* near 40 ns, then exactly 200 ns at 4 ps
 save v(rfout) v(xdut.d)
 tran 4p 300n 100n 4p
 linearize v(rfout) v(xdut.d)
