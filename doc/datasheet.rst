@@ -6,16 +6,17 @@ Low-noise amplifier, 1.9 to 2.4 GHz, SKY130, with a folded PMOS IMD sinker
 
 meisink is an inductively degenerated cascode low-noise amplifier for a
 multistandard receiver that duty-cycles its front end. Its gain is flat within
-0.56 dB from 1.9 to 2.4 GHz, a power-down pin collapses its bias, and it
-wakes within 0.75 us. A PMOS IMD sinker, AC-coupled to the input device's
-gate and folded into the cascode node, cancels part of the input device's
-third-order current. The output is a push-pull source follower that drives a
-50 ohm test load in parallel with 150 fF of mixer gate capacitance.
+0.75 dB from 1.9 to 2.4 GHz, a power-down pin collapses its bias, and it
+wakes within 0.78 us, its sinker within 0.94 us. A PMOS IMD sinker,
+AC-coupled to the input device's gate and folded through its own cascode into
+the cascode node, cancels part of the input device's third-order current. The
+output is a push-pull source follower that drives a 50 ohm test load in
+parallel with 150 fF of mixer gate capacitance.
 
-The macro is a drawn core (lna_core: the cascode, the sinker and the bias
-mirror) with the gate, source and drain inductors as lumped models of Q 10
-outside it, the bias block and the output stage. Every figure in this
-datasheet comes from the CI run of revision 2ab9e8a (``signoff run
+The macro is a drawn core (lna_core: the cascode, the sinker with its cascode
+and the bias mirror) with the gate, source and drain inductors as lumped
+models of Q 10 outside it, the bias block and the output stage. Every figure
+in this datasheet comes from the CI run of revision REV (``signoff run
 signoff/meisink.toml`` in ``make check`` on a clean clone), whose tables are
 left in build/signoff/meisink/spec/, unless another source is named.
 
@@ -24,23 +25,32 @@ Block diagram
 
 ::
 
-   RFIN -- Cin -- Lg --+-- G ----------------+                       VDD
-                       |                     |                        |
-               R1 to the replica      Cc -- Rph -- Mp (sinker)      Ld || Rdeq
-                       |                           |                  |
-                      M1 ------------ X ---------- M2 -------------- D -- follower -- Cout -- RFOUT
-                       |                                                    |
-                      Ls                                    drain resistor -> 3 pF -> sink
+   RFIN -- Cin -- Lg --+-- G -------------------+                          VDD
+                       |                        |                           |
+               R1 to the replica          Cc -- PG -- Mp (sinker)         Ld || Rdeq
+                       |                              |                     |
+                       |                        VCP - Mpc (its cascode)     |
+                       |                              |                     |
+                      M1 ------------ X --------------+---- M2 ------------ D -- follower -- Cout -- RFOUT
+                       |                                                          |
+                      Ls                                          drain resistor -> 3 pF -> sink
 
    lna_bias: beta-multiplier reference with start-up, VGS/R leg for the output
-   stage, sinker bias clamp, PD inverter, power-down switches
+   stage, four IBP units for the sinker, the VCP replica, PD inverter,
+   power-down switches
 
 Mp is biased where its third-order transconductance has the opposite sign to
-M1's, so its IM3 current cancels part of M1's at X. Its bias device shares
-Mp's common centroid, and a clamp holds that device's drain one NMOS
-gate-source voltage below VDD, as X is, so the sinker's current follows the
-core's over the corners. The follower's drain resistor drives the current sink
-through 3 pF in antiphase, so the output stage works push-pull.
+M1's, so its IM3 current cancels part of M1's at X. Its cascode Mpc holds Mp's
+drain still against the swing on X, which would otherwise undo about half of
+Mp's third-order current through its gate-drain terms, and the pole of the
+node between them gives the sinker's current the lag that its cancellation
+needs, so no series resistor sits in the sinker's gate. Mpc's gate sits on
+VCP, which a replica in lna_bias holds one drop below VDD less the
+source-gate voltage of a diode at Mpc's current density; the drop comes from
+the VGS/R leg's current, so Mp keeps 0.35 to 0.41 V across it at every
+corner. The bias device Md shares Mp's common centroid and has its own cascode
+on VCP, so its drain copies Mp's. The follower's drain resistor drives the
+current sink through 3 pF in antiphase, so the output stage works push-pull.
 
 Pins
 ----
@@ -121,114 +131,135 @@ model fitted at that corner.
      - source
    * - gain S21
      - lowest in band
-     - 14.46
-     - 14.87
-     - 15.39
+     - 14.96
+     - 15.29
+     - 15.76
      - dB
      - extracted core
    * - gain window
      - highest less lowest S21 in band
-     - 0.53
-     - 0.55
-     - 0.56
+     - 0.67
+     - 0.70
+     - 0.74
      - dB
      - extracted core
    * - input return loss S11
      - highest in band
-     - -8.87
-     - -8.06
-     - -6.99
+     - -9.09
+     - -8.27
+     - -7.20
      - dB
      - extracted core
    * - noise figure
      - highest in band, source at 290 K
      - 2.40
-     - 3.36
-     - 4.37
+     - 3.38
+     - 4.43
      - dB
      - extracted core
    * - IIP3
      - two tones 5 MHz apart, lowest in band
-     - 1.37
-     - 2.57
-     - 2.86
+     - 0.86
+     - 3.08
+     - 3.08
      - dBm
      - model
    * - IIP3 at 2.14 GHz
      - two tones 5 MHz either side, at RFOUT
-     - 2.34
-     - 3.40
-     - 3.69
+     - 1.81
+     - 3.91
+     - 3.91
      - dBm
      - extracted core
    * - IIP3 of the core at 2.14 GHz
      - the same, read at the drain D
-     - 5.10
-     - 6.48
-     - 8.04
+     - 4.58
+     - 9.21
+     - 9.21
      - dBm
      - extracted core
    * - input 1 dB compression
      - lowest in band
-     - -15.15
-     - -13.63
-     - -11.37
+     - -15.78
+     - -14.38
+     - -12.16
      - dBm
      - model
    * - gain of a tone after a supply ramp
      - 2.14 GHz, 1 us ramp
-     - 14.89
-     - 15.31
-     - 15.83
+     - 15.53
+     - 15.85
+     - 16.29
      - dB
      - extracted core
    * - supply current
      - PD low
-     - 11.8
-     - 15.3
-     - 20.5
+     - 11.5
+     - 15.1
+     - 20.3
      - mA
      - extracted core
    * - supply power
      - PD low, tt only
      -
-     - 27.62
+     - 27.10
      -
      - mW
      - extracted core
    * - core drain current
-     - PD low
-     - 5.22
-     - 7.53
-     - 10.45
+     - PD low, I(Ld)
+     - 4.99
+     - 7.34
+     - 10.47
      - mA
      - extracted core
    * - output stage current
      - after a power-down and wake-up
-     - 5.62
-     - 6.96
-     - 9.62
+     - 5.63
+     - 6.97
+     - 9.69
      - mA
      - extracted core
    * - sinker current
-     - PD low
-     - 204
-     - 322
-     - 529
+     - PD low, I(Ls) - I(Ld)
+     - 143
+     - 212
+     - 320
      - uA
+     - extracted core
+   * - source-drain voltage of Mp
+     - PD low, from node voltages
+     - 0.354
+     - 0.378
+     - 0.409
+     - V
+     - extracted core
+   * - source-drain voltage of Mpc
+     - PD low, from node voltages
+     - 0.537
+     - 0.582
+     - 0.629
+     - V
      - extracted core
    * - supply current, powered down
      - PD high, mean of the last 1 us
-     - 0.056
-     - 0.081
-     - 0.839
+     - 0.057
+     - 0.082
+     - 0.894
      - uA
      - extracted core
    * - wake-up time
      - PD falling to the core current within 1%
-     - 0.381
-     - 0.536
-     - 0.750
+     - 0.367
+     - 0.519
+     - 0.775
+     - us
+     - extracted core
+   * - sinker wake-up time
+     - PD falling to the sinker current within 1%
+     - 0.511
+     - 0.697
+     - 0.936
      - us
      - extracted core
    * - reference current after a supply ramp
@@ -240,16 +271,16 @@ model fitted at that corner.
      - schematic (lna_bias)
    * - Rollett K
      - lowest from 0.1 to 10 GHz
-     - 55.1
-     - 66.8
-     - 75.0
+     - 59.6
+     - 77.1
+     - 94.5
      -
      - extracted core
    * - abs(Delta)
      - highest from 0.1 to 10 GHz
-     - 0.961
-     - 0.969
-     - 0.974
+     - 0.960
+     - 0.967
+     - 0.973
      -
      - extracted core
 
@@ -264,14 +295,17 @@ Plots
 
 The model's IIP3 and input compression point across the band come from the
 model fitted at each corner, and the transistor IIP3 at 2.14 GHz lies within
-0.30 dB of the model's at every corner.
+0.32 dB of the model's at every corner.
 
 Sinker
 ------
 
 The sinker's effect is the IIP3 with its bias on, less the IIP3 with its bias
-tied off, from the transistor two-tone 5 MHz either side of 2.14 GHz at
--30 dBm a tone (extracted core).
+tied off, from the transistor two-tone 5 MHz either side of 2.14 GHz in the
+model bench (extracted core). Each intercept comes from the pair of levels
+-30 and -25 dBm a tone, or from a pair lower down where the IM3 slope leaves
+3 +/- 0.3 (at D at tt, -35 and -30 dBm); every record's numerical floor sits
+at least 20 dB under its IM3. The currents come from the power bench.
 
 .. list-table::
    :header-rows: 1
@@ -284,62 +318,84 @@ tied off, from the transistor two-tone 5 MHz either side of 2.14 GHz at
      - at RFOUT, off
      - gain at RFOUT
      - sinker current
+     - core current
    * - tt
-     - +6.48 dBm
-     - +4.36 dBm
-     - 2.13 dB
-     - +3.40 dBm
-     - +2.29 dBm
-     - 1.11 dB
-     - 322 uA
+     - +9.21 dBm
+     - +3.51 dBm
+     - 5.70 dB
+     - +3.91 dBm
+     - +1.36 dBm
+     - 2.55 dB
+     - 212 uA
+     - 7.34 mA
    * - ss_cold
-     - +5.10
-     - +2.13
-     - 2.97
-     - +2.87
-     - +0.88
-     - 1.99
-     - 204
+     - +6.40
+     - +1.49
+     - 4.91
+     - +3.43
+     - +0.15
+     - 3.28
+     - 143
+     - 4.99
    * - ss_hot
-     - +5.79
-     - +3.80
-     - 1.99
-     - +2.34
-     - +1.43
-     - 0.91
-     - 300
+     - +5.47
+     - +3.17
+     - 2.30
+     - +1.81
+     - +0.52
+     - 1.29
+     - 203
+     - 6.98
    * - ff_hot
-     - +8.04
-     - +6.48
-     - 1.57
-     - +3.44
-     - +3.09
-     - 0.35
-     - 529
+     - +8.35
+     - +5.23
+     - 3.12
+     - +3.07
+     - +1.94
+     - 1.14
+     - 320
+     - 10.47
    * - ff_cold
-     - +5.93
-     - +4.61
-     - 1.31
-     - +3.69
-     - +2.70
-     - 0.99
-     - 355
+     - +4.58
+     - +2.53
+     - 2.05
+     - +2.74
+     - +0.98
+     - 1.76
+     - 218
+     - 7.11
 
-The sinker moves the IIP3 at D by 1.3 to 3.0 dB and at RFOUT by 0.35 to
-2.0 dB, most at ss_cold. The project's own targets for these gains (3 dB at D and 2 dB at RFOUT at
-every corner) were missed after three recorded designs of the sinker's bias
-and are printed as unmet stretch rows in every run.
+The cascode lifts the sinker's gain at D to 2.0 to 5.7 dB over the corners,
+against 1.3 to 3.0 dB for the sinker without a cascode in the CI run of
+revision 2ab9e8a, and at RFOUT to 1.1 to 3.3 dB (0.35 to 2.0 dB then). The
+project's own rows on the IIP3 at D (+11 dBm at tt, +8 dBm at every corner)
+and on the sinker's gain at D (6 dB at tt, 3 dB at every corner) are missed
+after three recorded designs of the sinker's bias, at tt and most at ff_cold
+and ss_hot; they stay listed in signoff/pending. At ff_cold the sinker's IM3
+at D lies 40 degrees from anti-phase with M1's, which no current mends, and at
+ss_hot it reaches only half of M1's, where about 1.9 times ff_cold's current
+would be needed (design failures, "Sinker phase over the corners", with the
+phase split at 1.9, 2.14 and 2.4 GHz). At RFOUT the output
+stage limits the gain, because its own IM3 adds to the core's nearly in
+phase; the sinker's gain at RFOUT of 2 dB at every corner stays a stretch row.
+
+Mp keeps 0.354 to 0.409 V and Mpc 0.537 to 0.629 V across it over the
+corners, from node voltages outside the devices; the bias device keeps 0.350
+to 0.358 V, and its cascode 0.17 V at ff_hot, the least, to 0.58 V at
+ss_cold.
 
 Power-down and wake-up
 ----------------------
 
 With PD high the reference, the mirrors and the output stage's bias are
-switched off and the supply carries leakage only (0.081 uA at tt,
-0.84 uA at most, at ff_hot). When PD falls, the start-up circuit kicks the
+switched off and the supply carries leakage only (0.082 uA at tt,
+0.89 uA at most, at ff_hot). When PD falls, the start-up circuit kicks the
 reference and the core's drain current settles within 1% of its final value
-in 0.536 us at tt and 0.75 us at most, at ss_cold. The output stage
-returns to its current too (at least 5.6 mA after a power-down and
-wake-up).
+in 0.519 us at tt and 0.775 us at most, at ss_cold. The sinker's current,
+read as I(Ls) - I(Ld), settles within 1% in 0.697 us at tt and 0.936 us at
+most, at ss_cold, because its gate, pushed above VDD by G's rise through Cc,
+returns through Rb. The output stage returns to its current too (at least
+5.6 mA after a power-down and wake-up).
 
 .. image:: wake.png
 
@@ -363,34 +419,34 @@ Twenty mismatch samples with fixed seeds at tt give:
      - sigma
      - source
    * - gain S21, lowest in band
-     - 14.65 dB
-     - 14.85 dB
      - 15.05 dB
-     - 0.12 dB
+     - 15.32 dB
+     - 15.65 dB
+     - 0.14 dB
      - extracted core
    * - supply power
-     - 25.77 mW
-     - 27.32 mW
-     - 29.07 mW
-     - 0.86 mW
+     - 25.84 mW
+     - 27.20 mW
+     - 28.62 mW
+     - 0.76 mW
      - extracted core
    * - core drain current
-     - 6.85 mA
-     - 7.40 mA
-     - 8.18 mA
-     - 0.37 mA
+     - 6.74 mA
+     - 7.43 mA
+     - 8.29 mA
+     - 0.38 mA
      - extracted core
    * - sinker current
-     - 303 uA
-     - 322 uA
-     - 345 uA
-     - 12 uA
+     - 187 uA
+     - 212 uA
+     - 234 uA
+     - 11.5 uA
      - extracted core
    * - IIP3 at RFOUT, 2.14 GHz
-     - +2.78 dBm
-     - +3.30 dBm
-     - +3.91 dBm
-     - 0.28 dB
+     - MMIN dBm
+     - MMEAN dBm
+     - MMAX dBm
+     - MSIG dB
      - extracted core
 
 Every sample holds S21 of at least 10 dB, supply power of at most 34 mW and
@@ -400,17 +456,19 @@ Stability
 ---------
 
 Rollett K and \|Delta\| from 0.1 to 10 GHz on the extracted core, with 50 ohm
-ports and the 150 fF load on RFOUT: K is at least 55.1 and \|Delta\| at most
-0.974 over the five corners, so the amplifier is unconditionally stable.
+ports and the 150 fF load on RFOUT: K is at least 59.6 and \|Delta\| at most
+0.973 over the five corners, so the amplifier is unconditionally stable.
 
 Layout
 ------
 
-lna_core covers 11943 um2 (signoff/lna_core.toml). M1 is split into two
-halves about its 1:40 replica with dummies, and Mp and its bias device form a
-second common centroid. The drawing passes DRC in KLayout and Magic and
-matches its schematic in netgen. The inductors, Cin, the bias block and the
-output stage are not drawn.
+lna_core covers AREA um2 and its wiring adds WIRE fF (signoff/lna_core.toml).
+M1 is split into two halves about its replica with dummies. Mp, its cascode
+Mpc and the bias device Md share one diffusion as a second common centroid,
+each pair of Mpc fingers between the two drains of an Mp unit so that the
+node between them stays small, and Md's cascode Mdc sits beside the row. The
+drawing passes DRC in KLayout and Magic and matches its schematic in netgen.
+The inductors, Cin, the bias block and the output stage are not drawn.
 
 .. image:: lna_core_layout.png
 
@@ -474,56 +532,56 @@ compares it with the transistors.
      - S11, gain and NF differences
      - wake-up, model
    * - tt
-     - +2.57 dBm
-     - +3.17 dBm
-     - +3.40 dBm
-     - 0.24 dB
-     - -13.6 dBm
-     - 0.10, 0.76, 0.05 dB
-     - 0.536 us
+     - +3.08 dBm
+     - +3.84 dBm
+     - +3.91 dBm
+     - 0.07 dB
+     - -14.4 dBm
+     - 0.05, 0.89, 0.05 dB
+     - 0.519 us
    * - ss_cold
-     - +1.90
-     - +2.60
-     - +2.87
-     - 0.27
-     - -15.2
-     - 0.11, 0.85, 0.04
-     - 0.749
+     - +2.48
+     - +3.24
+     - +3.43
+     - 0.18
+     - -15.7
+     - 0.07, 1.00, 0.04
+     - 0.775
    * - ss_hot
-     - +1.37
-     - +2.04
-     - +2.34
-     - 0.30
-     - -15.0
-     - 0.14, 0.89, 0.05
-     - 0.728
+     - +0.86
+     - +1.62
+     - +1.81
+     - 0.19
+     - -15.8
+     - 0.09, 1.03, 0.05
+     - 0.631
    * - ff_hot
-     - +2.65
-     - +3.18
-     - +3.44
-     - 0.25
-     - -11.4
-     - 0.04, 0.66, 0.05
-     - 0.381
+     - +2.07
+     - +2.76
+     - +3.07
+     - 0.32
+     - -12.2
+     - 0.02, 0.78, 0.05
+     - 0.367
    * - ff_cold
-     - +2.86
-     - +3.44
-     - +3.69
-     - 0.25
-     - -13.1
-     - 0.08, 0.65, 0.04
-     - 0.416
+     - +1.80
+     - +2.47
+     - +2.74
+     - 0.27
+     - -14.8
+     - 0.12, 0.80, 0.04
+     - 0.425
 
 The differences are the largest in band between model and transistors, in dB
 of S11, gain to RFOUT and noise figure. The model's wake-up time equals the
 transistors' by construction. The model's IIP3 is lowest at 1.9 GHz at every
-corner and is 0.24 to 0.30 dB under the transistors' at 2.14 GHz.
+corner and is 0.07 to 0.32 dB under the transistors' at 2.14 GHz.
 
 Limits of the model:
 
 - The cubics are fitted at 2.14 GHz. Across the band their phases follow the
   all-pass and the tank, not the transistors, and the model's gain differs
-  from the transistors' by up to 0.9 dB at the band edges.
+  from the transistors' by up to 1.03 dB at the band edges.
 - The input 1 dB compression point comes from the model alone. Its clips are
   set from the core's bias current and the output stage's sink current, and
   no transistor compression run was compared with it.

@@ -265,8 +265,9 @@ and AC decks. The findings that the cascoded sinker answers follow.
      - blocks the sinker
      - VCP is VDD less about 0.4 V less the source-gate voltage of a diode
        at Mpc's current density; the drop comes from the VGS/R leg's current,
-       which holds it within 0.38 to 0.42 V. Mp has 0.35 to 0.41 V and Mpc
-       0.53 to 0.64 V at the five corners on the schematic.
+       which holds it within 0.38 to 0.42 V. Mp has 0.354 to 0.409 V and
+       Mpc 0.537 to 0.629 V at the five corners, and 0.359 to 0.397 V and
+       0.517 to 0.642 V at the six crossings (extracted core).
      - power bench, every corner (rows sinker_headroom and
        sinker_cascode_headroom, 0.3 V); the crossings
    * - H2
@@ -279,7 +280,8 @@ and AC decks. The findings that the cascoded sinker answers follow.
        removed. The phase left at ff_cold comes from the core and is recorded
        (design failures, "Sinker phase over the corners").
      - model bench, every corner, sinker's bias on and off; the phase split
-       of the study runs in the design failures
+       at 1.9, 2.14 and 2.4 GHz at every corner in the design failures,
+       from the model bench's decks of the whole run of revision f657e2e
    * - H5
      - With PD high the sinker's gate goes to VDD, and VCP must slew 0.9 to
        1.35 V on a wake, so the sinker misses 1% at 1 us at ss_cold.

@@ -494,6 +494,49 @@ signoff/pending with these figures. Runs: transistor two-tones of the study
 decks on the extracted core and the schematic, with the sinker's bias on and
 tied off.
 
+The phase split of the final design, at 1.9, 2.14 and 2.4 GHz, shows which
+part limits at each corner. The sinker's IM3 at D (bias on less bias off) is
+given as its size against M1's (bias off) and its angle from anti-phase, the
+mean of the lower and upper products, with the IIP3 gain at D from the same
+pair of records at -30 dBm a tone (no slope check):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1.9 GHz
+     - 2.14 GHz
+     - 2.4 GHz
+   * - tt
+     - 0.69, 14 deg, 4.3 dB
+     - 0.73, 5 deg, 5.5 dB
+     - 0.73, 3 deg, 5.5 dB
+   * - ss_cold
+     - 0.78, 5 deg, 6.3 dB
+     - 0.76, 14 deg, 4.9 dB
+     - 0.72, 19 deg, 3.9 dB
+   * - ss_hot
+     - 0.53, 12 deg, 3.0 dB
+     - 0.49, 21 deg, 2.3 dB
+     - 0.44, 23 deg, 1.9 dB
+   * - ff_hot
+     - 0.55, 32 deg, 2.3 dB
+     - 0.63, 24 deg, 3.1 dB
+     - 0.66, 14 deg, 4.1 dB
+   * - ff_cold
+     - 0.64, 48 deg, 1.4 dB
+     - 0.79, 40 deg, 2.0 dB
+     - 0.91, 31 deg, 2.9 dB
+
+At ss_hot the sinker's IM3 is too small, half of M1's at 2.14 GHz with its
+phase 21 degrees off, so it needs more current, and at ff_cold its phase is 40
+degrees off, so more current cannot help. Across the band the phase at the
+ff corners improves toward 2.4 GHz and the size at ss_hot falls, so the band's
+low edge is the weaker one at tt, ff_hot and ff_cold and the high edge at
+ss_hot and ss_cold. Runs: the model bench's transistor two-tone deck and its
+sinker-off twin, copied from the whole run of revision f657e2e with the tones
+moved to 1.9 and 2.4 GHz, and that run's own records at 2.14 GHz.
+
 Sinker wake after power-down
 ----------------------------
 

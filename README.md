@@ -60,64 +60,83 @@ push-pull.
 
 Every figure below comes from one whole sign-off run,
 `signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
-of revision 2ab9e8a, whose table is left in build/signoff/meisink/spec/table.md.
-Later revisions up to this one change documents, plots, the tool check of
-.ci/run, a make prerequisite and the model bench's code, which gives the same
-figures at tt from the same records. lna_core is simulated from its
+of revision REV, whose table is left in build/signoff/meisink/spec/table.md.
+Later revisions change documents only. lna_core is simulated from its
 extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
-carried outside it as named estimates. lna_bias and
-lna_buffer are simulated from their schematics with junction areas and
-estimated wire loads. Model figures come from the Verilog-A model fitted at
-that corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot
-(1.7 V, res and MIM high), ff_hot and ff_cold (1.9 V, res and MIM low), at -40
-and 85 C. doc/datasheet.rst gives every figure over the corners, with plots.
+carried outside it as named estimates. lna_bias and lna_buffer are simulated
+from their schematics with junction areas and estimated wire loads. Model
+figures come from the Verilog-A model fitted at that corner in the same run.
+Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, res and MIM high),
+ff_hot and ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
+doc/datasheet.rst gives every figure over the corners, with plots.
 
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| S21 lowest in band | at least 10 dB | 14.87 dB | 14.46 dB | ss_hot | extracted core |
-| S21 window in band | at most 2 dB | 0.55 dB | 0.56 dB | ff_cold | extracted core |
-| S11 highest in band | at most -6 dB | -8.06 dB | -6.99 dB | ff_hot | extracted core |
-| noise figure highest in band | at most 5.0 dB | 3.36 dB | 4.37 dB | ss_hot | extracted core |
-| noise figure, stretch | at most 3.5 dB at tt | 3.36 dB | | | extracted core |
-| IIP3 lowest in band | at least -8 dBm | +2.57 dBm | +1.37 dBm | ss_hot | model |
-| IIP3 lowest in band, stretch | at least -5 dBm at tt | +2.57 dBm | | | model |
-| model against transistors, IIP3 at 2.14 GHz | within 1.5 dB | 0.24 dB | 0.30 dB | ss_hot | model and extracted core |
-| supply power | at most 34 mW at tt | 27.62 mW | | | extracted core |
-| supply current with PD high | at most 10 uA | 0.081 uA | 0.839 uA | ff_hot | extracted core |
-| wake-up to 1% of the core current | at most 1 us | 0.536 us | 0.750 us | ss_cold | extracted core |
-| gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 15.31 dB | 14.89 dB | ss_hot | extracted core |
-| Rollett K, 0.1 to 10 GHz | above 1 | 66.8 | 55.1 | ff_cold | extracted core |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.969 | 0.974 | ff_cold | extracted core |
+| S21 lowest in band | at least 10 dB | 15.29 dB | 14.96 dB | ss_hot | extracted core |
+| S21 window in band | at most 2 dB | 0.70 dB | 0.74 dB | ss_cold | extracted core |
+| S11 highest in band | at most -6 dB | -8.27 dB | -7.20 dB | ff_hot | extracted core |
+| noise figure highest in band | at most 5.0 dB | 3.38 dB | 4.43 dB | ss_hot | extracted core |
+| noise figure, stretch | at most 3.5 dB at tt | 3.38 dB | | | extracted core |
+| IIP3 lowest in band | at least -8 dBm | +3.08 dBm | +0.86 dBm | ss_hot | model |
+| IIP3 lowest in band, stretch | at least -5 dBm at tt | +3.08 dBm | | | model |
+| model against transistors, IIP3 at 2.14 GHz | within 1.5 dB | 0.07 dB | 0.32 dB | ff_hot | model and extracted core |
+| supply power | at most 34 mW at tt | 27.10 mW | | | extracted core |
+| supply current with PD high | at most 10 uA | 0.082 uA | 0.894 uA | ff_hot | extracted core |
+| wake-up to 1% of the core current | at most 1 us | 0.519 us | 0.775 us | ss_cold | extracted core |
+| gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 15.85 dB | 15.53 dB | ss_hot | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 77.1 | 59.6 | ff_cold | extracted core |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.967 | 0.973 | ff_cold | extracted core |
 | reference current after supply ramps | at least 5 uA | 23.9 uA | 17.3 uA | ss_cold | schematic (lna_bias) |
-| S21 lowest, 20 mismatch samples | at least 10 dB | | 14.65 dB | tt | extracted core |
-| supply power, 20 mismatch samples | at most 34 mW | | 29.07 mW | tt | extracted core |
+| S21 lowest, 20 mismatch samples | at least 10 dB | | 15.05 dB | tt | extracted core |
+| supply power, 20 mismatch samples | at most 34 mW | | 28.62 mW | tt | extracted core |
 
-The project adds rows of its own. A transistor two-tone 5 MHz either side of
-2.14 GHz (extracted core) gives an IIP3 at RFOUT of +3.40 dBm at tt and
-+2.34 dBm at ss_hot, its worst (rows: at least +2 dBm at tt, 0 dBm at every
-corner), and +2.78 dBm in the worst of 20 mismatch samples at tt, where the
-sinker current spreads from 303 to 345 uA (sigma 12 uA). The model's IIP3 in
-band is at least +1.5 dBm at tt (row model_iip3_typical, +2.57 dBm), a bound
-that a slip in the sinker's bias breaks (+0.50 dBm). The buffer carries
-6.96 mA at tt and 5.62 mA at ss_hot after a power-down and wake-up (at least
-5 mA). lna_core alone, fed an ideal IBN of 210 uA, draws 6.85 to 7.97 mA
-(signoff/lna_core.toml, at least 6 and at most 8 mA).
+The project adds rows of its own, each judged on the extracted core:
+
+| row | limit | tt | worst | at | status |
+|---|---|---|---|---|---|
+| IIP3 at RFOUT, transistor two-tone at 2.14 GHz | +2 dBm at tt, 0 dBm every corner | +3.91 dBm | +1.81 dBm | ss_hot | met |
+| IIP3 at RFOUT, 20 mismatch samples at tt | 0 dBm | | +3.32 dBm | tt | met |
+| model IIP3 in band at tt | +1.5 dBm | +3.08 dBm | | | met |
+| IIP3 at D, sinker on | +11 dBm at tt, +8 dBm every corner | +9.21 dBm | +4.58 dBm | ff_cold | unmet, pending |
+| sinker's IIP3 gain at D | 6 dB at tt, 3 dB every corner | 5.70 dB | 2.05 dB | ff_cold | unmet, pending |
+| sinker's IIP3 gain at RFOUT (stretch) | 2 dB | 2.55 dB | 1.14 dB | ff_hot | unmet stretch, pending |
+| sinker current within 1% after PD falls | at most 1.0 us | 0.697 us | 0.936 us | ss_cold | met |
+| source-drain voltage of Mp | at least 0.3 V | 0.378 V | 0.354 V | ss_cold | met |
+| source-drain voltage of Mpc | at least 0.3 V | 0.582 V | 0.537 V | ff_hot | met |
+| buffer current after a power-down and wake-up | at least 5 mA | 6.97 mA | 5.63 mA | ss_hot | met |
 
 The sinker's effect is the IIP3 with its bias on, less with it off, from the
-same transistor two-tone at -30 dBm a tone:
+transistor two-tone 5 MHz either side of 2.14 GHz in the model bench, at
+-30 dBm a tone or, where the IM3 slope leaves 3 +/- 0.3, at the pair below
+(-35 dBm at D at tt). The power bench gives the currents and the source-drain
+voltages from node voltages outside the devices:
 
-| corner | IIP3 at D, on | at D, off | gain at D | IIP3 at RFOUT, on | at RFOUT, off | gain at RFOUT | sinker current |
-|---|---|---|---|---|---|---|---|
-| tt | +6.48 dBm | +4.36 dBm | 2.13 dB | +3.40 dBm | +2.29 dBm | 1.11 dB | 322 uA |
-| ss_cold | +5.10 | +2.13 | 2.97 | +2.87 | +0.88 | 1.99 | 204 |
-| ss_hot | +5.79 | +3.80 | 1.99 | +2.34 | +1.43 | 0.91 | 300 |
-| ff_hot | +8.04 | +6.48 | 1.57 | +3.44 | +3.09 | 0.35 | 529 |
-| ff_cold | +5.93 | +4.61 | 1.31 | +3.69 | +2.70 | 0.99 | 355 |
+| corner | IIP3 at D, on | at D, off | gain at D | IIP3 at RFOUT, on | at RFOUT, off | gain at RFOUT | sinker current | core current | Vsd of Mp | Vsd of Mpc | supply power |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | +9.21 dBm | +3.51 dBm | 5.70 dB | +3.91 dBm | +1.36 dBm | 2.55 dB | 212 uA | 7.34 mA | 0.378 V | 0.582 V | 27.10 mW |
+| ss_cold | +6.40 | +1.49 | 4.91 | +3.43 | +0.15 | 3.28 | 143 | 4.99 | 0.354 | 0.629 | 19.60 |
+| ss_hot | +5.47 | +3.17 | 2.30 | +1.81 | +0.52 | 1.29 | 203 | 6.98 | 0.381 | 0.595 | 22.62 |
+| ff_hot | +8.35 | +5.23 | 3.12 | +3.07 | +1.94 | 1.14 | 320 | 10.47 | 0.409 | 0.537 | 38.58 |
+| ff_cold | +4.58 | +2.53 | 2.05 | +2.74 | +0.98 | 1.76 | 218 | 7.11 | 0.366 | 0.565 | 33.47 |
 
-The project's targets for the sinker's gain, 3 dB at D and 2 dB at RFOUT at
-every corner, were missed by three recorded designs of its bias (see
-doc/failures.rst). They stay as stretch rows of the project's own, printed in
-every run and listed in signoff/pending.
+Over the 20 mismatch samples at tt the sinker's current spreads from 187 to
+234 uA (sigma 11.5 uA) and the core's from 6.74 to 8.29 mA (sigma 0.38 mA),
+and the IIP3 at RFOUT from +3.32 to +4.47 dBm. The core wakes to 1% of its
+current in 0.37 to 0.78 us and the sinker in 0.51 to 0.94 us, both slowest at
+ss_cold. lna_core alone, fed an ideal IBN of 210 uA, draws 6.50 to 7.81 mA
+(signoff/lna_core.toml, at least 6 and at most 8 mA).
+
+The cascode lifts the sinker's gain at D at every corner, but four rows stay
+short after three recorded designs of the sinker's bias (doc/failures.rst,
+"Sinker phase over the corners") and are listed in signoff/pending with their
+best figures: the IIP3 at D and the sinker's gain at D, at tt and at every
+corner. The sinker is the part that limits at D: at ff_cold its IM3 at D
+lies 40 degrees from anti-phase with M1's, which no current mends, and at
+ss_hot it reaches only half of M1's, where about 1.9 times ff_cold's current
+would be needed, which no bias source built from the kit's devices gives. At RFOUT the output stage limits what the sinker wins: its own IM3
+adds to the core's nearly in phase, so the IIP3 at RFOUT gains at most about
+half of the gain at D. The sinker's gain at RFOUT stays a stretch row of the
+project's own, printed at every corner.
 
 ## Model
 
@@ -136,10 +155,13 @@ doc/datasheet.rst lists its equations, its fit errors and its limits.
 ## Layout
 
 lna_core is drawn by layout/draw_core.py with klayout.db: M1 in two halves
-about its 1:40 replica with dummies, Mp and its bias device in a second common
-centroid, M2, the switches, the resistors and the MIM capacitors, with ports
-labelled on metal. The run is DRC clean in KLayout and Magic and matches its
-schematic in netgen. It covers 11943 um2 and its wiring adds 1027 fF
+about its replica with dummies; Mp, its cascode Mpc and the bias device Md in
+one diffusion as a second common centroid, each pair of Mpc fingers between
+the two drains of an Mp unit so that the node between them stays small, and
+Md's cascode Mdc beside it; M2, the switches, the resistors and the MIM
+capacitors, with ports labelled on metal.
+The run is DRC clean in KLayout and Magic and matches its schematic in
+netgen. It covers AREA um2 and its wiring adds WIRE fF
 (signoff/lna_core.toml). doc/lna_core_layout.png is drawn from the GDS by
 layout/plot_core.py (`make plots`). The GDS is built into build/ and never
 committed.
