@@ -16,7 +16,7 @@ parallel with 150 fF of mixer gate capacitance.
 The macro is a drawn core (lna_core: the cascode, the sinker with its cascode
 and the bias mirror) with the gate, source and drain inductors as lumped
 models of Q 10 outside it, the bias block and the output stage. Every figure
-in this datasheet comes from the CI run of revision REV (``signoff run
+in this datasheet comes from the CI run of revision 2f87fb2 (``signoff run
 signoff/meisink.toml`` in ``make check`` on a clean clone), whose tables are
 left in build/signoff/meisink/spec/, unless another source is named.
 
@@ -443,10 +443,10 @@ Twenty mismatch samples with fixed seeds at tt give:
      - 11.5 uA
      - extracted core
    * - IIP3 at RFOUT, 2.14 GHz
-     - MMIN dBm
-     - MMEAN dBm
-     - MMAX dBm
-     - MSIG dB
+     - +3.34 dBm
+     - +3.91 dBm
+     - +4.41 dBm
+     - 0.31 dB
      - extracted core
 
 Every sample holds S21 of at least 10 dB, supply power of at most 34 mW and
@@ -462,7 +462,7 @@ ports and the 150 fF load on RFOUT: K is at least 59.6 and \|Delta\| at most
 Layout
 ------
 
-lna_core covers AREA um2 and its wiring adds WIRE fF (signoff/lna_core.toml).
+lna_core covers 11308 um2 and its wiring adds 1131 fF (signoff/lna_core.toml).
 M1 is split into two halves about its replica with dummies. Mp, its cascode
 Mpc and the bias device Md share one diffusion as a second common centroid,
 each pair of Mpc fingers between the two drains of an Mp unit so that the

@@ -42,7 +42,7 @@ push-pull.
 | lna_core | ip/lna_core.spice | the drawn core: cascode, sinker, replica mirror |
 | lna_cascode | ip/lna_cascode.spice | M1 (40 x 4 um), M2 (80 x 3 um), Cex, Rdeq, cascode gate switch and decoupling |
 | lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its cascode Mpc (20 x 5 um), the bias device and its cascode, Cc, Rb, VCP's decoupling |
-| lna_mirror | ip/lna_mirror.spice | 1:40 replica of M1, R1, power-down pull-down |
+| lna_mirror | ip/lna_mirror.spice | replica of M1, one 4.3 um finger (about 1:37), R1, power-down pull-down |
 | lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, the sinker's four IBP units, the VCP replica, PD inverter, output mirrors |
 | lna_buffer | ip/lna_buffer.spice | push-pull source follower: a 27 ohm drain resistor drives the 1:40 sink through 3 pF; output MIM |
 | ind_q10 | ip/ind_q10.spice | inductor with series loss for Q = 10 at 2.14 GHz |
@@ -60,7 +60,7 @@ push-pull.
 
 Every figure below comes from one whole sign-off run,
 `signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
-of revision REV, whose table is left in build/signoff/meisink/spec/table.md.
+of revision 2f87fb2, whose table is left in build/signoff/meisink/spec/table.md.
 Later revisions change documents only. lna_core is simulated from its
 extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
 carried outside it as named estimates. lna_bias and lna_buffer are simulated
@@ -95,7 +95,7 @@ The project adds rows of its own, each judged on the extracted core:
 | row | limit | tt | worst | at | status |
 |---|---|---|---|---|---|
 | IIP3 at RFOUT, transistor two-tone at 2.14 GHz | +2 dBm at tt, 0 dBm every corner | +3.91 dBm | +1.81 dBm | ss_hot | met |
-| IIP3 at RFOUT, 20 mismatch samples at tt | 0 dBm | | +3.32 dBm | tt | met |
+| IIP3 at RFOUT, 20 mismatch samples at tt | 0 dBm | | +3.34 dBm | tt | met |
 | model IIP3 in band at tt | +1.5 dBm | +3.08 dBm | | | met |
 | IIP3 at D, sinker on | +11 dBm at tt, +8 dBm every corner | +9.21 dBm | +4.58 dBm | ff_cold | unmet, pending |
 | sinker's IIP3 gain at D | 6 dB at tt, 3 dB every corner | 5.70 dB | 2.05 dB | ff_cold | unmet, pending |
@@ -121,7 +121,7 @@ voltages from node voltages outside the devices:
 
 Over the 20 mismatch samples at tt the sinker's current spreads from 187 to
 234 uA (sigma 11.5 uA) and the core's from 6.74 to 8.29 mA (sigma 0.38 mA),
-and the IIP3 at RFOUT from +3.32 to +4.47 dBm. The core wakes to 1% of its
+and the IIP3 at RFOUT from +3.34 to +4.41 dBm. The core wakes to 1% of its
 current in 0.37 to 0.78 us and the sinker in 0.51 to 0.94 us, both slowest at
 ss_cold. lna_core alone, fed an ideal IBN of 210 uA, draws 6.50 to 7.81 mA
 (signoff/lna_core.toml, at least 6 and at most 8 mA).
@@ -161,7 +161,7 @@ the two drains of an Mp unit so that the node between them stays small, and
 Md's cascode Mdc beside it; M2, the switches, the resistors and the MIM
 capacitors, with ports labelled on metal.
 The run is DRC clean in KLayout and Magic and matches its schematic in
-netgen. It covers AREA um2 and its wiring adds WIRE fF
+netgen. It covers 11308 um2 and its wiring adds 1131 fF
 (signoff/lna_core.toml). doc/lna_core_layout.png is drawn from the GDS by
 layout/plot_core.py (`make plots`). The GDS is built into build/ and never
 committed.
