@@ -99,23 +99,6 @@ def _two_tone(args, name, level):
         return tones.two_tone(time, signal, args.f1, args.f2, level, args.load)
 
 
-def _climb(levels, read):
-    """Walk down the ladder, reading each record when the walk reaches it.
-
-    read returns None for a record that is not there, where the walk stops.
-    """
-    records = {}
-    for _ in range(len(levels) + 1):
-        rung = tones.walk_ladder(records, levels)
-        if rung.pair is not None:
-            return rung
-        record = read(rung.needed)
-        if record is None:
-            return rung
-        records[rung.needed] = record
-    raise MeasurementError("the ladder did not settle")
-
-
 def run_twotone(args):
     files = _records(args.records)
     figures = {}
@@ -128,7 +111,7 @@ def run_twotone(args):
         figures[args.name] = lower.iip3_dbm
         figures[f"{stem}_floor_db"] = lower.floor_margin_db
     else:
-        rung = _climb(list(files), lambda level: _two_tone(args, files[level], level))
+        rung = tones.climb(lambda level: _two_tone(args, files[level], level), list(files))
         for failure in rung.failures:
             print(f"meisink twotone: {args.vector} at {failure}; trying the pair below", file=sys.stderr)
         lower = rung.pair.lower
@@ -180,7 +163,7 @@ def run_needs(args):
                     _real_vector(plot, "time"), _real_vector(plot, vector), args.f1, args.f2, level, args.load
                 )
 
-        rung = _climb(list(files), read)
+        rung = tones.climb(read, list(files))
         for failure in rung.failures:
             print(f"meisink needs: {vector} at {failure}", file=sys.stderr)
         if rung.pair is None:

@@ -190,16 +190,6 @@ def twotone_job(level, off=False):
     return "transistor_twotone.sp", [_on_record(level)], {"level": f"{level:g}"}
 
 
-def climb(records, ran, read):
-    """Walk down the ladder over the levels that ran, reading each record when the walk reaches it."""
-    for _ in range(len(tones.LADDER) + 1):
-        rung = tones.walk_ladder(records, tones.LADDER)
-        if rung.pair is not None or rung.needed not in ran:
-            return rung
-        records[rung.needed] = read(rung.needed)
-    raise MeasurementError("the ladder did not settle")
-
-
 def settle_ladder(run, ran):
     """The pair that each node settles on, running a lower level only where the pair above fails.
 
@@ -212,8 +202,9 @@ def settle_ladder(run, ran):
         rungs = {}
         for _, vector in NODES:
             try:
-                rungs[vector] = climb(
-                    records[vector], ran, lambda level: _two_tone(run, _on_record(level), vector, level)
+                rungs[vector] = tones.climb(
+                    lambda level: _two_tone(run, _on_record(level), vector, level) if level in ran else None,
+                    records=records[vector],
                 )
             except MeasurementError as exc:
                 raise MeasurementError(f"transistor two-tone at {vector}: {exc}") from None

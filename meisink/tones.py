@@ -237,13 +237,23 @@ def walk_ladder(records, levels=LADDER, margin=FLOOR_MARGIN):
     raise MeasurementError("no pair of the ladder passes (" + "; ".join(failures) + ")")
 
 
-def pick_pair(records, levels=LADDER, margin=FLOOR_MARGIN):
-    """The pair that the ladder settles on, from records that must hold every level it reaches."""
-    rung = walk_ladder(records, levels, margin)
-    if rung.pair is None:
-        reasons = "".join(f" after {failure}" for failure in rung.failures[-1:])
-        raise MeasurementError(f"no record at {rung.needed:g} dBm, which the ladder needs{reasons}")
-    return rung.pair
+def climb(read, levels=LADDER, records=None, margin=FLOOR_MARGIN):
+    """Walk down the ladder, reading each record only when the walk reaches it.
+
+    read(level) returns the TwoTone at that level, or None where there is no
+    record yet; the walk then stops with that level needed. records holds the
+    records read before and gains those read now.
+    """
+    records = {} if records is None else records
+    for _ in range(len(levels) + 1):
+        rung = walk_ladder(records, levels, margin)
+        if rung.pair is not None:
+            return rung
+        record = read(rung.needed)
+        if record is None:
+            return rung
+        records[rung.needed] = record
+    raise MeasurementError("the ladder did not settle")
 
 
 def tone_gain_db(time, signal, frequency, pin, load, grid=GRID):

@@ -15,7 +15,7 @@ from meisink.tones import (
     check_slopes,
     coherent_samples,
     ladder_pairs,
-    pick_pair,
+    climb,
     tone_amplitudes,
     tone_gain_db,
     two_tone,
@@ -455,7 +455,7 @@ def test_ladder_takes_the_second_pair_when_the_first_fails_its_slope(order):
     rung = walk_ladder(records)
     assert (rung.pair.lower.pin, rung.pair.upper.pin) == (-35, -30)
     assert rung.needed is None
-    assert pick_pair(records) == rung.pair
+    assert climb(lambda level: None, records=dict(records)).pair == rung.pair
 
 
 def test_ladder_stops_at_the_first_pair_that_passes():
@@ -470,11 +470,11 @@ def test_ladder_stops_at_the_first_pair_that_passes():
 def test_ladder_moves_down_on_the_floor():
     records = {level: level_record(level) for level in LADDER}
     records[-25.0] = level_record(-25, margin=18)
-    assert pick_pair(records).lower.pin == -35
+    assert walk_ladder(records).pair.lower.pin == -35
     # a floor too close at -30 fails both pairs that hold it
     records[-25.0] = level_record(-25)
     records[-30.0] = level_record(-30, margin=18)
-    pair = pick_pair(records)
+    pair = walk_ladder(records).pair
     assert (pair.lower.pin, pair.upper.pin) == (-40, -35)
 
 
@@ -486,10 +486,27 @@ def test_no_pair_passes():
         assert pair in str(failure.value)
 
 
-def test_pick_pair_needs_every_record_it_reaches():
+def test_climb_stops_where_a_record_is_missing():
     records = {-30.0: level_record(-30), -25.0: level_record(-25, im3_offset=-2)}
-    with pytest.raises(MeasurementError, match="no record at -35 dBm, which the ladder needs after -30/-25"):
-        pick_pair(records)
+    rung = climb(lambda level: None, records=records)
+    assert rung.pair is None and rung.needed == -35
+    assert len(rung.failures) == 1 and rung.failures[0].startswith("-30/-25 dBm")
+
+
+def test_climb_reads_only_the_levels_that_the_walk_reaches():
+    available = {-30.0: level_record(-30), -25.0: level_record(-25, im3_offset=-2), -35.0: level_record(-35),
+                 -40.0: level_record(-40)}
+    read = []
+
+    def reader(level):
+        read.append(level)
+        return available[level]
+
+    records = {}
+    rung = climb(reader, records=records)
+    assert (rung.pair.lower.pin, rung.pair.upper.pin) == (-35, -30)
+    assert read == [-25.0, -30.0, -35.0]
+    assert set(records) == {-25.0, -30.0, -35.0}
 
 
 def test_record_filed_at_another_level():
