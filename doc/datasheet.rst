@@ -16,7 +16,7 @@ parallel with 150 fF of mixer gate capacitance.
 The macro is a drawn core (lna_core: the cascode, the sinker with its cascode
 and the bias mirror) with the gate, source and drain inductors as lumped
 models of Q 10 outside it, the bias block and the output stage. Every figure
-in this datasheet comes from the CI run of revision 2f87fb2 (``signoff run
+in this datasheet comes from the CI run of revision 1f82c32 (``signoff run
 signoff/meisink.toml`` in ``make check`` on a clean clone), whose tables are
 left in build/signoff/meisink/spec/, unless another source is named.
 

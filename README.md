@@ -60,7 +60,7 @@ push-pull.
 
 Every figure below comes from one whole sign-off run,
 `signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
-of revision 2f87fb2, whose table is left in build/signoff/meisink/spec/table.md.
+of revision 1f82c32, whose table is left in build/signoff/meisink/spec/table.md.
 Later revisions change documents only. lna_core is simulated from its
 extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
 carried outside it as named estimates. lna_bias and lna_buffer are simulated
