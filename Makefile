@@ -68,8 +68,13 @@ check:
 	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \
 	done
 
+# every bench runs, and the target fails at the end if any of them missed a row or failed
 typical: build
-	for bench in $(BENCHES); do signoff sim signoff/meisink.toml $$bench --corner tt || exit 1; done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/meisink.toml $$bench --corner tt || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "missed a row or failed at tt:$$failed"; exit 1; fi
 
 sim: $(VENV)/installed model
 	signoff sim signoff/meisink.toml $(BENCH) --corner $(CORNER)
