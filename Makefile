@@ -68,13 +68,29 @@ check:
 	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# every bench runs, and the target fails at the end if any of them missed a row or failed
+# every bench runs and prints its figures. A bench passes when its run ends
+# cleanly or misses only rows that stand on signoff/pending; the target fails
+# at the end, naming the benches, if any other row missed or a bench failed.
 typical: build
-	@failed=""; \
+	@mkdir -p build/typical; failed=""; pending=""; \
 	for bench in $(BENCHES); do \
-	  signoff sim signoff/meisink.toml $$bench --corner tt || failed="$$failed $$bench"; \
+	  log=build/typical/$$bench.log; \
+	  signoff sim signoff/meisink.toml $$bench --corner tt > $$log 2>&1; status=$$?; \
+	  cat $$log; \
+	  [ $$status -eq 0 ] && continue; \
+	  missed=$$(sed -n 's/^row \([^,]*\), missed .*/\1/p' $$log); \
+	  listed=yes; \
+	  for row in $$missed; do \
+	    grep -q "^meisink:spec:$$row[[:space:]]" signoff/pending || listed=no; \
+	  done; \
+	  if [ -n "$$missed" ] && [ $$listed = yes ] && ! grep -q ', not measured' $$log; then \
+	    pending="$$pending $$(echo $$missed)"; \
+	  else \
+	    failed="$$failed $$bench"; \
+	  fi; \
 	done; \
-	if [ -n "$$failed" ]; then echo "missed a row or failed at tt:$$failed"; exit 1; fi
+	if [ -n "$$pending" ]; then echo "missed at tt, on signoff/pending:$$pending"; fi; \
+	if [ -n "$$failed" ]; then echo "missed a row off signoff/pending or failed at tt:$$failed"; exit 1; fi
 
 sim: $(VENV)/installed model
 	signoff sim signoff/meisink.toml $(BENCH) --corner $(CORNER)

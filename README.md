@@ -185,11 +185,10 @@ The project needs the machine's own tools and three Python packages:
 
 Every target first makes build/venv from requirements.txt when it is missing
 or older, and runs with it, so these two commands need nothing else on a
-machine that has the tools above. `make typical` runs every bench and then
-fails, naming the benches, if any of them missed a row or failed; while the
-rows at tt on signoff/pending are unmet (today sinker_gain_d_typical and
-iip3_d_typical, both in the model bench) it ends that way, with every figure
-printed. `make check` ends with SIGNOFF OPEN while everything that fails is on
+machine that has the tools above. `make typical` runs every bench, prints
+every figure and ends like the sign-off: a row that misses but stands on
+signoff/pending is named as pending, and the target exits 0 unless another row
+missed or a bench failed, which it names. `make check` ends with SIGNOFF OPEN while everything that fails is on
 signoff/pending. `make sim BENCH=wake CORNER=ss_cold` runs one
 bench at one corner, and `make crossings` (outside CI) runs every bench at the
 crossings of the supply, temperature and passive ranges and rewrites
