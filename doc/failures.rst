@@ -438,9 +438,10 @@ ff_cold into line (0.3 pF: 2 to 11 degrees at 130 to 190 uA), but the lag
 falls as the current, and so the cascode's gm, rises, and ss_hot then needs
 more than 430 uA where ff_cold needs less than about 230 uA. The sinker's
 current would have to rise 1.9 times or more from ff_cold to ss_hot, and
-every current that the bias block can give (units of the reference at any
-length, of the VGS/R leg, lvt or hvt devices) runs 0.8 to 1.0 times from
-ff_cold to ss_hot. The attempts, with the gain on the IIP3 at D in dB
+every bias current tried (units of the reference at any length, of the
+VGS/R leg, lvt or hvt devices) runs 0.8 to 1.0 times from ff_cold to ss_hot.
+A current proportional to absolute temperature and a current trimmed once
+per part were not tried. The attempts, with the gain on the IIP3 at D in dB
 (transistor two-tone at -35 and -30 dBm a tone, slope within 3 +/- 0.3):
 
 .. list-table::

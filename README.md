@@ -133,7 +133,9 @@ best figures: the IIP3 at D and the sinker's gain at D, at tt and at every
 corner. The sinker is the part that limits at D: at ff_cold its IM3 at D
 lies 40 degrees from anti-phase with M1's, which no current mends, and at
 ss_hot it reaches only half of M1's, where about 1.9 times ff_cold's current
-would be needed, which no bias source built from the kit's devices gives. At RFOUT the output stage limits what the sinker wins: its own IM3
+would be needed, which none of the bias sources tried gives (units of the
+reference at any length, of the VGS/R leg, lvt and hvt devices; a current
+proportional to absolute temperature and a trimmed current were not tried). At RFOUT the output stage limits what the sinker wins: its own IM3
 adds to the core's nearly in phase, so the IIP3 at RFOUT gains at most about
 half of the gain at D. The sinker's gain at RFOUT stays a stretch row of the
 project's own, printed at every corner.
