@@ -10,6 +10,16 @@ TWO_POLE_SETTLE = 6.638352
 
 MIN_POINTS = 3
 
+# the follower's clip, x / (1 + (x/L)^8)^(1/8), as in model/meisink.va
+CLIP_ORDER = 8
+TONE_SAMPLES = 512
+HARMONICS = 32
+CLIP_RANGE = (1e-3, 10.0)
+CLIP_STEPS = 40
+CLIP_GRID = 0.05
+CLIP_SEARCH_SPAN = 10.0
+CLIP_TOLERANCE = 0.05
+
 
 def _finite(name, values):
     try:
@@ -244,16 +254,27 @@ def fit_wake(settle_time):
 
 # compression
 
-def compression_point(pin, gain_db, drop=1.0):
-    """Input level (dBm) where the gain has fallen by drop dB from its value at the lowest level."""
+def _compression_curve(pin, gain_db):
     pin = np.asarray(_finite("input levels", pin), dtype=float)
     gain_db = np.asarray(_finite("gains", gain_db), dtype=float)
-    if pin.shape != gain_db.shape or pin.size < 2:
+    if pin.shape != gain_db.shape or pin.ndim != 1 or pin.size < 2:
         raise MeasurementError("compression needs at least two levels with a gain each")
     order = np.argsort(pin)
     pin, gain_db = pin[order], gain_db[order]
     if np.any(np.diff(pin) == 0):
         raise MeasurementError("two gains at the same input level")
+    return pin, gain_db
+
+
+def compressed(pin, gain_db, drop=1.0):
+    """Whether the gain has fallen by drop dB from its value at the lowest level."""
+    pin, gain_db = _compression_curve(pin, gain_db)
+    return bool(np.any(gain_db <= gain_db[0] - drop))
+
+
+def compression_point(pin, gain_db, drop=1.0):
+    """Input level (dBm) where the gain has fallen by drop dB from its value at the lowest level."""
+    pin, gain_db = _compression_curve(pin, gain_db)
     target = gain_db[0] - drop
     below = np.flatnonzero(gain_db <= target)
     if below.size == 0:
@@ -264,3 +285,93 @@ def compression_point(pin, gain_db, drop=1.0):
     last = below[0]
     fraction = (gain_db[last - 1] - target) / (gain_db[last - 1] - gain_db[last])
     return float(pin[last - 1] + fraction * (pin[last] - pin[last - 1]))
+
+
+def soft_clip(x, limit, order=CLIP_ORDER):
+    return x / (1 + (x / limit) ** order) ** (1 / order)
+
+
+def _all_pass(omega, lag):
+    return (1 - 1j * omega * lag) / (1 + 1j * omega * lag)
+
+
+def _periods(harmonics, samples):
+    """One period of x(t) = Re sum A_k exp(j k w t), sampled at samples points."""
+    spectrum = np.zeros(harmonics.shape[:-1] + (samples // 2 + 1,), dtype=complex)
+    spectrum[..., : harmonics.shape[-1]] = harmonics
+    spectrum[..., 1:] /= 2
+    return np.fft.irfft(spectrum * samples, n=samples, axis=-1)
+
+
+def _harmonics(waveform, count):
+    spectrum = np.fft.rfft(waveform, axis=-1) / waveform.shape[-1]
+    spectrum[..., 1:] *= 2
+    return spectrum[..., :count]
+
+
+def model_tone_gain_db(pin, frequency, parameters, zload, rs=50.0, load=50.0, samples=TONE_SAMPLES):
+    """Gain (dB) of the model for one tone of available power pin (dBm) at frequency.
+
+    The model runs forward from source to output with nothing loading back, so
+    its steady state follows in one pass: the control voltage is a sine, and
+    the core's harmonics pass through the tank and the follower's all-pass
+    one at a time.
+    """
+    pin = np.atleast_1d(np.asarray(_finite("input levels", pin), dtype=float))
+    omega = 2 * np.pi * float(frequency)
+    harmonic = np.arange(HARMONICS)
+    source = np.sqrt(8 * rs * 1e-3 * 10 ** (pin / 10))
+    control = source * control_transfer(frequency, parameters, rs)
+
+    tone = np.zeros((pin.size, HARMONICS), dtype=complex)
+    tone[:, 1] = control
+    vc = _periods(tone, samples)
+    wc = _periods(tone * _all_pass(omega, parameters["tc3"]), samples)
+    core = parameters["gm"] * (vc + parameters["c3"] * wc**3)
+
+    tank = np.zeros(HARMONICS, dtype=complex)
+    tank[1:] = drain_gain(harmonic[1:] * frequency, parameters | {"gm": 1.0})
+    drain = -_harmonics(core, HARMONICS) * tank
+    vd = _periods(drain, samples)
+    wd = _periods(drain * _all_pass(harmonic * omega, parameters["tb3"]), samples)
+    drive = soft_clip(parameters["af"] * (vd + parameters["b3"] * wd**3), parameters["vclip"])
+
+    fundamental = _harmonics(drive, 2)[:, 1]
+    coupling = 1 / (1j * omega * parameters["cout"])
+    output = fundamental * zload / (zload + parameters["rout"] + coupling)
+    return 10 * np.log10(np.abs(output) ** 2 / (2 * load) / 1e-3) - pin
+
+
+def fit_follower_clip(pin, gain_db, frequency, parameters, zload, drop=1.0):
+    """Follower clip vclip that gives the model the transistors' compression point.
+
+    pin and gain_db are the transistors' tone gains at frequency, the lowest
+    level being small-signal. The model's point is found on a fine grid of
+    levels from the same lowest level, by the same interpolation.
+    """
+    target = compression_point(pin, gain_db, drop)
+    levels = np.arange(float(np.min(pin)), target + CLIP_SEARCH_SPAN, CLIP_GRID)
+
+    def point(vclip):
+        gains = model_tone_gain_db(levels, frequency, parameters | {"vclip": vclip}, zload)
+        if not compressed(levels, gains, drop):
+            return np.inf
+        return compression_point(levels, gains, drop)
+
+    low, high = CLIP_RANGE
+    unclipped = point(high)
+    if unclipped < target + CLIP_TOLERANCE:
+        raise MeasurementError(
+            f"the model's cubics compress it at {unclipped:.2f} dBm even with a clip of {high:g} V, "
+            f"at or before the transistors' {target:.2f} dBm"
+        )
+    if point(low) > target:
+        raise MeasurementError(f"a clip of {low:g} V leaves the model's compression above {target:.2f} dBm")
+    # the point rises with the clip, so bisect on its logarithm
+    for _ in range(CLIP_STEPS):
+        middle = np.sqrt(low * high)
+        if point(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high)), target

@@ -28,6 +28,12 @@ NODES = (("", "v(rfout)"), ("_d", "v(xdut.d)"))
 SWEEP_FREQUENCIES = (1.9e9, 2.0e9, 2.1e9, 2.14e9, 2.2e9, 2.3e9, 2.4e9)
 COMPRESSION_LEVELS = tuple(range(-24, 8, 2))
 COMPRESSION_GRID = 20e6
+COMPRESSION_FREQUENCY = 2.14e9
+# the transistors' tone levels in dBm, batch by batch until the gain has fallen 1 dB; the
+# first level of the first batch gives the small-signal gain
+TRANSISTOR_COMPRESSION = (
+    (-30.0, -13.5, -12.0, -10.5, -9.0), (-7.5, -6.0, -4.5, -3.0), (-1.5, 0.0, 1.5, 3.0),
+)
 LOAD = 50.0
 MIXER = 150e-15
 DRAIN_INDUCTOR = 8e-9
@@ -134,6 +140,8 @@ def workers(count):
 
 
 def simulate_all(run, jobs):
+    if not jobs:
+        return []
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         futures = [pool.submit(simulate, run, *job) for job in jobs]
         return [future.result() for future in futures]
@@ -219,6 +227,41 @@ def settle_ladder(run, ran):
         for failure in rung.failures:
             print(f"model bench: {vector} at {failure}; the pair below was tried", file=sys.stderr)
     return {vector: rung.pair for vector, rung in rungs.items()}
+
+
+def _tone_record(level):
+    return f"transistor_tone_{level:g}.raw"
+
+
+def compression_job(level):
+    return "transistor_compression.sp", [_tone_record(level)], {"level": f"{level:g}"}
+
+
+def transistor_gain(run, level):
+    """Gain (dB) of the transistor tone at 2.14 GHz and level dBm."""
+    name = _tone_record(level)
+    time, signal = _record(run, name, "v(rfout)")
+    try:
+        return tones.tone_gain_db(time, signal, COMPRESSION_FREQUENCY, level, LOAD, COMPRESSION_GRID)
+    except MeasurementError as exc:
+        raise MeasurementError(f"{name}: {exc}") from None
+
+
+def compression_sweep(run, ran=(), batches=TRANSISTOR_COMPRESSION):
+    """Transistor gains by level, running batch after batch until the gain has fallen 1 dB.
+
+    ran lists the levels that were run already, with the other transistor runs.
+    """
+    gains = {}
+    for batch in batches:
+        simulate_all(run, [compression_job(level) for level in batch if level not in ran])
+        gains |= {level: transistor_gain(run, level) for level in batch}
+        if fit.compressed(list(gains), list(gains.values())):
+            return gains
+    highest = max(gains) if gains else None
+    raise MeasurementError(
+        f"the transistors' gain at 2.14 GHz falls by less than 1 dB up to {highest:g} dBm"
+    )
 
 
 def _load_impedance(frequency):
@@ -332,7 +375,7 @@ def model_card(parameters):
     return f".model meisink_fitted meisink {listing}\n"
 
 
-def model_figures(run, transistor_iip3, reference):
+def model_figures(run, transistors, reference):
     figures = {}
     iip3 = []
     floors = []
@@ -345,7 +388,7 @@ def model_figures(run, transistor_iip3, reference):
     figures["iip3_floor_db"], _ = lowest(floors, SWEEP_FREQUENCIES)
     model_iip3 = iip3[SWEEP_FREQUENCIES.index(2.14e9)]
     figures["iip3_2140_dbm"] = model_iip3
-    figures["iip3_error_db"] = abs(model_iip3 - transistor_iip3)
+    figures["iip3_error_db"] = abs(model_iip3 - transistors["transistor_iip3_dbm"])
 
     compression = []
     for index, center in enumerate(SWEEP_FREQUENCIES):
@@ -355,6 +398,8 @@ def model_figures(run, transistor_iip3, reference):
             gains.append(tones.tone_gain_db(time, signal, center, level, LOAD, COMPRESSION_GRID))
         compression.append(fit.compression_point(COMPRESSION_LEVELS, gains))
     figures["p1db_min_dbm"], _ = lowest(compression, SWEEP_FREQUENCIES)
+    figures["p1db_2140_dbm"] = compression[SWEEP_FREQUENCIES.index(COMPRESSION_FREQUENCY)]
+    figures["p1db_error_db"] = abs(figures["p1db_2140_dbm"] - transistors["transistor_p1db_dbm"])
 
     plot = read_raw(run / "model_ac.raw")
     frequency = np.real(_vector(plot, "frequency"))
@@ -386,16 +431,21 @@ def model_figures(run, transistor_iip3, reference):
 
 
 def transistor_runs(run):
-    """Every transistor run, with the two-tone at the ladder's first pair. Returns the first run's log."""
+    """Every transistor run, with the two-tone at the ladder's first pair and the first tones.
+
+    Returns the first run's log, the pair and the tone levels run.
+    """
     lower, upper = tones.ladder_pairs(tones.LADDER)[0]
+    levels = TRANSISTOR_COMPRESSION[0]
     texts = simulate_all(run, [
         twotone_job(lower),
         twotone_job(upper),
         twotone_job(lower, off=True),
         ("transistor_ac.sp", ["transistor_ac.raw", "transistor_noise.raw", "transistor_zout.raw"]),
         ("transistor_wake.sp", ["transistor_wake.raw"]),
+        *(compression_job(level) for level in levels),
     ])
-    return texts[0], (lower, upper)
+    return texts[0], (lower, upper), levels
 
 
 def follower_run(run, text, drain_lower):
@@ -408,7 +458,7 @@ def follower_run(run, text, drain_lower):
     simulate(run, "follower_twotone.sp", ["follower_lo.raw", "follower_hi.raw"])
 
 
-def fit_model(run, text, drain_records):
+def fit_model(run, text, drain_records, compression):
     network, core, follower, noise, reference = fit_small_signal(run)
     core_cubic = fit_core_cubic(drain_records, network, core)
     follower_cubic = fit_follower_cubic(run, follower)
@@ -416,9 +466,12 @@ def fit_model(run, text, drain_records):
     b3, tb3 = fit.all_pass_cubic(follower_cubic, CENTER)
     envelope, supply, settle = fit_wake_and_supply(run)
     parameters = dict(network)
-    parameters |= core | {"c3": c3, "tc3": tc3, "icore": abs(printed(text, "core_ma")) * 1e-3}
-    sink = abs(printed(text, "sink_ma")) * 1e-3
-    parameters |= follower | {"b3": b3, "tb3": tb3, "vclip": sink * (follower["rout"] + LOAD)}
+    parameters |= core | {"c3": c3, "tc3": tc3}
+    parameters |= follower | {"b3": b3, "tb3": tb3}
+    parameters["vclip"], _ = fit.fit_follower_clip(
+        list(compression), list(compression.values()), COMPRESSION_FREQUENCY, parameters,
+        _load_impedance(COMPRESSION_FREQUENCY),
+    )
     parameters |= noise | supply | envelope
     parameters = {name: float(value) for name, value in parameters.items()}
     (run / "model_card.spice").write_text(model_card(parameters))
@@ -444,17 +497,23 @@ def model_runs(run):
 
 def run_bench(root, run):
     prepare(root, run)
-    text, first = transistor_runs(run)
+    text, first, tone_levels = transistor_runs(run)
     pairs = settle_ladder(run, first)
+    gains = compression_sweep(run, tone_levels)
     drain = pairs["v(xdut.d)"]
     follower_run(run, text, drain.lower)
-    reference, notes = fit_model(run, text, (drain.lower, drain.upper))
+    reference, notes = fit_model(run, text, (drain.lower, drain.upper), gains)
     model_runs(run)
     transistors = transistor_figures(run, text, pairs)
-    figures, iip3, compression = model_figures(run, transistors["transistor_iip3_dbm"], reference)
+    transistors["transistor_p1db_dbm"] = fit.compression_point(list(gains), list(gains.values()))
+    figures, iip3, compression = model_figures(run, transistors, reference)
     figures |= transistors
     figures |= notes
-    sweep = {"frequency": list(SWEEP_FREQUENCIES), "iip3_dbm": iip3, "p1db_dbm": compression}
+    levels = sorted(gains)
+    sweep = {
+        "frequency": list(SWEEP_FREQUENCIES), "iip3_dbm": iip3, "p1db_dbm": compression,
+        "transistor_pin_dbm": levels, "transistor_gain_db": [gains[level] for level in levels],
+    }
     (run / "model_sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")
     return figures
 

@@ -17,16 +17,15 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
     parameter real gm = 50m from [0:inf);
     parameter real c3 = 0;
     parameter real tc3 = 0 from [0:inf);
-    parameter real icore = 7m from (0:inf);
     parameter real rd = 300 from (0:inf);
     parameter real ld = 8n from (0:inf);
     parameter real cd = 0.5p from (0:inf);
 
-    // follower: af (v + b3 w^3) of the drain voltage, then rout and cout
+    // follower: af (v + b3 w^3) of the drain voltage, clipped at vclip, then rout and cout
     parameter real af = 0.9;
     parameter real b3 = 0;
     parameter real tb3 = 0 from [0:inf);
-    parameter real vclip = 0.3 from (0:inf);
+    parameter real vclip = 0.6 from (0:inf);
     parameter real rout = 20 from (0:inf);
     parameter real cout = 10p from (0:inf);
 
@@ -44,12 +43,13 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
 
     real run, envelope, vc, vd, wc, wd, core, drive;
 
-    // the clips are of sixteenth order, so they add nothing to the fitted cubics
-    // until the swing nears the limit
+    // The clip is of eighth order, whose knee follows the transistors' gain
+    // through 1 dB of compression. At -25 dBm a tone the drive peaks near 0.4
+    // vclip, where the clip's IM3 lies about 40 dB under the fitted cubics' at tt.
     analog function real soft_clip;
         input x, limit;
         real x, limit;
-        soft_clip = x / pow(1 + pow(x / limit, 16), 0.0625);
+        soft_clip = x / pow(1 + pow(x / limit, 8), 0.125);
     endfunction
 
     analog begin
@@ -64,17 +64,18 @@ module meisink(RFIN, RFOUT, PD, VDD, VSS);
         V(input_mid, control) <+ lin * ddt(I(input_mid, control));
         I(control, VSS) <+ cin * ddt(V(control, VSS));
 
-        // core into the drain tank
+        // core into the drain tank, unclipped, because the transistors' drain
+        // compresses by only 0.5 dB where RFOUT has compressed by 1.9 dB (-8 dBm, tt)
         vc = V(control, VSS);
         I(control_lag) <+ tc3 * ddt(V(control_lag)) + V(control_lag) - vc;
         wc = 2 * V(control_lag) - vc;
-        core = envelope * soft_clip(gm * (vc + c3 * wc * wc * wc), icore);
+        core = envelope * gm * (vc + c3 * wc * wc * wc);
         I(drain, VSS) <+ core + V(drain, VSS) / rd + cd * ddt(V(drain, VSS));
         I(drain, VSS) <+ white_noise(in2 * envelope * envelope, "drain");
         V(drain, drain_return) <+ ld * ddt(I(drain, drain_return));
         V(drain_return, VSS) <+ 0;
 
-        // follower, clipped at its sink current into the load
+        // follower, whose clip sets the compression
         vd = V(drain, VSS);
         I(drain_lag) <+ tb3 * ddt(V(drain_lag)) + V(drain_lag) - vd;
         wd = 2 * V(drain_lag) - vd;

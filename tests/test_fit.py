@@ -156,6 +156,112 @@ def test_compression_point_needs_a_drop():
         fit.compression_point(pin, _compressed_gain(pin))
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_compressed_in_either_order(reverse):
+    pin = np.array([-30.0, -12.0, -10.0, -8.0])
+    gain = np.array([15.0, 14.6, 14.1, 13.9])
+    order = slice(None, None, -1) if reverse else slice(None)
+    assert fit.compressed(pin[order], gain[order])
+    assert not fit.compressed(pin[order], gain[order], drop=1.2)
+    # a gain that rises first still counts from the lowest level
+    assert not fit.compressed(pin[order], (gain + np.array([0.0, 0.5, 0.5, 0.5]))[order])
+
+
+# the model's tone gain, with no cubic and no clip within reach unless a test sets them
+MODEL = NETWORK | TANK | FOLLOWER | {"c3": 0.0, "tc3": 0.0, "b3": 0.0, "tb3": 0.0, "vclip": 1e3}
+TONE = 2.14e9
+TONE_LOAD = 1 / (1 / 50 + 2j * np.pi * TONE * 150e-15)
+
+
+def _linear_gain_db(parameters=MODEL):
+    transfer = (
+        fit.control_transfer(TONE, parameters)
+        * fit.drain_gain(TONE, parameters)
+        * fit.output_transfer(TONE, parameters, TONE_LOAD)
+    )
+    # the source's open-circuit peak is twice the matched one
+    return 20 * np.log10(abs(2 * transfer))
+
+
+def _control_peak(pin):
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10)) * abs(fit.control_transfer(TONE, MODEL))
+
+
+def test_model_gain_without_clip_or_cubic():
+    gain = fit.model_tone_gain_db([-30.0, -10.0, 5.0], TONE, MODEL, TONE_LOAD)
+    assert gain == pytest.approx(np.full(3, _linear_gain_db()), abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_model_gain_of_the_core_cubic(sign):
+    # a memoryless cubic scales the fundamental by 1 + 3/4 c3 A^2
+    pin = -10.0
+    c3 = sign * 0.2 / (0.75 * _control_peak(pin) ** 2)
+    gain = fit.model_tone_gain_db([pin], TONE, MODEL | {"c3": c3}, TONE_LOAD)[0]
+    assert gain - _linear_gain_db() == pytest.approx(20 * np.log10(1 + sign * 0.2), abs=1e-3)
+
+
+def test_model_gain_of_a_half_turn_all_pass():
+    # a lag of nearly 180 degrees turns a compressing cubic into an expanding one
+    pin = -10.0
+    c3 = -0.2 / (0.75 * _control_peak(pin) ** 2)
+    lag = 1e3 / (2 * np.pi * TONE)
+    gain = fit.model_tone_gain_db([pin], TONE, MODEL | {"c3": c3, "tc3": lag}, TONE_LOAD)[0]
+    assert gain - _linear_gain_db() == pytest.approx(20 * np.log10(1.2), abs=0.01)
+
+
+def test_model_gain_of_a_hard_driven_clip():
+    # far past the clip the drive is a square wave of vclip, whose fundamental is 4/pi vclip
+    vclip = 1e-3
+    parameters = MODEL | {"vclip": vclip}
+    pin = 0.0
+    gain = fit.model_tone_gain_db([pin], TONE, parameters, TONE_LOAD)[0]
+    output = abs(4 / np.pi * vclip * TONE_LOAD / (TONE_LOAD + FOLLOWER["rout"] + 1 / (2j * np.pi * TONE * FOLLOWER["cout"])))
+    assert gain == pytest.approx(10 * np.log10(output**2 / 100 / 1e-3) - pin, abs=0.05)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_follower_clip_recovered(reverse):
+    # transistor gains made by the model itself with a known clip, on a 0.5 dB grid
+    vclip = 0.8
+    pin = np.arange(-40.0, 0.0, 0.5)
+    gain = fit.model_tone_gain_db(pin, TONE, MODEL | {"vclip": vclip}, TONE_LOAD)
+    order = slice(None, None, -1) if reverse else slice(None)
+    fitted, target = fit.fit_follower_clip(pin[order], gain[order], TONE, MODEL, TONE_LOAD)
+    assert target == pytest.approx(fit.compression_point(pin, gain))
+    assert fitted == pytest.approx(vclip, rel=0.02)
+
+
+def test_follower_clip_follows_the_transistors():
+    # transistors that compress 3 dB later need a clip 3 dB higher
+    pin = np.arange(-40.0, 0.0, 0.25)
+    gain = fit.model_tone_gain_db(pin, TONE, MODEL | {"vclip": 0.8}, TONE_LOAD)
+    low, _ = fit.fit_follower_clip(pin, gain, TONE, MODEL, TONE_LOAD)
+    high, _ = fit.fit_follower_clip(pin + 3.0, gain, TONE, MODEL, TONE_LOAD)
+    assert 20 * np.log10(high / low) == pytest.approx(3.0, abs=0.1)
+
+
+def test_follower_clip_fails_when_the_cubics_compress_first():
+    # the core's cubic alone takes 1 dB at -25 dBm, before the transistors at about -20 dBm
+    pin = np.arange(-40.0, 0.0, 0.5)
+    gain = fit.model_tone_gain_db(pin, TONE, MODEL | {"vclip": 0.8}, TONE_LOAD)
+    core = MODEL | {"c3": -(1 - 10 ** (-1 / 20)) / (0.75 * _control_peak(-25.0) ** 2)}
+    with pytest.raises(MeasurementError, match="cubics compress it"):
+        fit.fit_follower_clip(pin, gain, TONE, core, TONE_LOAD)
+
+
+@pytest.mark.parametrize("pin, gain", [
+    ([-30.0, -10.0], [15.0, 14.8]),
+    ([-30.0, -10.0, -8.0], [15.0, np.nan, 13.0]),
+    ([-30.0, -10.0, -8.0], [15.0, 14.0]),
+    ([-30.0, -10.0, -8.0], ["15", "14", "x"]),
+    ([], []),
+])
+def test_follower_clip_rejects_a_bad_sweep(pin, gain):
+    with pytest.raises(MeasurementError):
+        fit.fit_follower_clip(pin, gain, TONE, MODEL, TONE_LOAD)
+
+
 @pytest.mark.parametrize("call", [
     lambda: fit.fit_input_network([], []),
     lambda: fit.fit_input_network(FREQUENCY[:2], fit.input_impedance(FREQUENCY[:2], NETWORK)),
@@ -165,6 +271,9 @@ def test_compression_point_needs_a_drop():
     lambda: fit.fit_follower(FREQUENCY, np.ones(FREQUENCY.size), LOAD, 10e-12, ZOUT[:3]),
     lambda: fit.fit_noise(FREQUENCY, ["3.1"] * 3, NETWORK, 0.06),
     lambda: fit.compression_point([-30], [15]),
+    lambda: fit.compressed([-30, -10], [15]),
+    lambda: fit.compressed([-30, -30], [15, 13]),
+    lambda: fit.model_tone_gain_db([np.nan], TONE, MODEL, TONE_LOAD),
 ])
 def test_missing_truncated_or_garbled_input_fails(call):
     with pytest.raises(MeasurementError):

@@ -1,9 +1,11 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from meisink import MeasurementError
-from meisink import modelbench, tones
+from meisink import fit, modelbench, tones
+from meisink.rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -32,8 +34,8 @@ def test_lowest_needs_a_value_for_each_frequency():
 def test_printed_takes_the_last_value():
     text = "drain_v = 1.71\nnoise\ndrain_v = 1.72\ncore_ma = 7.5\n"
     assert modelbench.printed(text, "drain_v") == 1.72
-    with pytest.raises(MeasurementError, match="no sink_ma"):
-        modelbench.printed(text, "sink_ma")
+    with pytest.raises(MeasurementError, match="no sinker_ua"):
+        modelbench.printed(text, "sinker_ua")
     with pytest.raises(MeasurementError, match="not a number"):
         modelbench.printed("core_ma = nan-ish\n", "core_ma")
 
@@ -61,6 +63,10 @@ def test_simulate_removes_an_old_output(tmp_path):
     _deck(tmp_path, "op\n")
     with pytest.raises(MeasurementError, match="wrote no"):
         modelbench.simulate(tmp_path, "probe.sp", ["probe.raw"])
+
+
+def test_nothing_to_simulate(tmp_path):
+    assert modelbench.simulate_all(tmp_path, []) == []
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
@@ -150,3 +156,83 @@ def test_workers_follow_the_limit(monkeypatch):
         monkeypatch.setenv(modelbench.JOBS, value)
         with pytest.raises(MeasurementError, match=modelbench.JOBS):
             modelbench.workers(5)
+
+
+# the transistor compression sweep, without ngspice
+
+def _falling_gain(p1db):
+    # 15 dB, falling 1 dB at p1db as a cubic does
+    return lambda level: 15 + 20 * np.log10(1 - (1 - 10 ** (-1 / 20)) * 10 ** ((level - p1db) / 10))
+
+
+@pytest.fixture
+def fake_tones(monkeypatch):
+    """Tone gains from a curve that a test sets, and the levels that were simulated."""
+    curve = {"gain": _falling_gain(-9.0)}
+    runs = []
+
+    def simulate_all(run, jobs):
+        for deck, outputs, defines in jobs:
+            assert deck == "transistor_compression.sp"
+            assert outputs == [modelbench._tone_record(float(defines["level"]))]
+            runs.append(float(defines["level"]))
+        return [""] * len(jobs)
+
+    monkeypatch.setattr(modelbench, "simulate_all", simulate_all)
+    monkeypatch.setattr(modelbench, "transistor_gain", lambda run, level: curve["gain"](level))
+    return curve, runs
+
+
+BATCHES = ((-30.0, -13.0, -11.0, -9.0), (-7.0, -5.0, -3.0), (-1.0, 1.0, 3.0))
+
+
+def test_sweep_stops_at_the_batch_that_falls_1_db(fake_tones, tmp_path):
+    curve, runs = fake_tones
+    curve["gain"] = _falling_gain(-6.0)
+    gains = modelbench.compression_sweep(tmp_path, batches=BATCHES)
+    assert runs == [-30, -13, -11, -9, -7, -5, -3]
+    assert sorted(gains) == runs
+    # interpolated across 2 dB, a cubic's point comes out about 0.1 dB low
+    assert fit.compression_point(list(gains), list(gains.values())) == pytest.approx(-6.1, abs=0.05)
+
+
+def test_sweep_runs_no_level_twice(fake_tones, tmp_path):
+    curve, runs = fake_tones
+    curve["gain"] = _falling_gain(-10.0)
+    gains = modelbench.compression_sweep(tmp_path, ran=BATCHES[0], batches=BATCHES)
+    assert runs == []
+    assert sorted(gains) == sorted(BATCHES[0])
+
+
+def test_sweep_that_never_falls_1_db_fails(fake_tones, tmp_path):
+    curve, runs = fake_tones
+    curve["gain"] = _falling_gain(10.0)
+    with pytest.raises(MeasurementError, match="less than 1 dB up to 3 dBm"):
+        modelbench.compression_sweep(tmp_path, batches=BATCHES)
+    assert len(runs) == sum(len(batch) for batch in BATCHES)
+
+
+def test_sweep_with_a_garbled_gain_fails(fake_tones, tmp_path):
+    curve, _ = fake_tones
+    curve["gain"] = lambda level: np.nan if level == -11.0 else 15.0
+    with pytest.raises(MeasurementError, match="NaN"):
+        modelbench.compression_sweep(tmp_path, batches=BATCHES)
+
+
+def test_transistor_gain_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="transistor_tone_-9.raw"):
+        modelbench.transistor_gain(tmp_path, -9.0)
+
+
+@pytest.mark.parametrize("steps, cycles", [(6250, 107.0), (6200, 107.0 * 6200 / 6250)])
+def test_transistor_gain_of_a_known_tone(tmp_path, steps, cycles):
+    # 2.14 GHz over 50 ns is exactly 107 periods, and 49.6 ns is not
+    time = np.arange(steps + 1) * 8e-12
+    amplitude = 10 ** ((15.0 - 10.0 + 10 * np.log10(2 * 50 * 1e-3)) / 20)
+    write_raw(tmp_path / "transistor_tone_-10.raw",
+              {"time": time, "v(rfout)": amplitude * np.cos(2 * np.pi * 2.14e9 * time + 0.4)})
+    if cycles == int(cycles):
+        assert modelbench.transistor_gain(tmp_path, -10.0) == pytest.approx(15.0, abs=1e-6)
+    else:
+        with pytest.raises(MeasurementError, match="whole number of periods"):
+            modelbench.transistor_gain(tmp_path, -10.0)

@@ -28,9 +28,8 @@ reset
 op
 let drain_v = v(xdut.d)
 let core_ma = @l.xdut.xld.l1[i]*1e3
-let sink_ma = @m.xdut.xbuffer.xsink.msky130_fd_pr__nfet_01v8[id]*1e3
 let sinker_ua = (@l.xdut.xls.l1[i] - @l.xdut.xld.l1[i])*1e6
-print drain_v core_ma sink_ma sinker_ua
+print drain_v core_ma sinker_ua
 
 * 100 ns with the tones on, as the sinker's gate settles with a time constant
 * near 40 ns, then exactly 200 ns at 4 ps

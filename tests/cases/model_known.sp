@@ -1,5 +1,5 @@
 meisink model with known parameters
-.model lna meisink rin=50 lin=6n cin=0.9p gm=60m c3=0 tc3=0 icore=100m rd=300 ld=8n cd=0.6p
+.model lna meisink rin=50 lin=6n cin=0.9p gm=60m c3=0 tc3=0 rd=300 ld=8n cd=0.6p
 + af=0.85 b3=0 tb3=0 vclip=5 rout=20 cout=10p en2=0 in2=0 ion=15m ipd=1u tau=80n
 .param pin=-30
 .param vtone={sqrt(8*50*1e-3*10**(pin/10))}

@@ -76,7 +76,7 @@ The command fails when the final core current differs from the first PD-low one 
 | `meisink.noise` | `noise_figure_db`, `nf_max_db` |
 | `meisink.tones` | `coherent_samples`, `tone_amplitudes`, `power_dbm`, `iip3_dbm`, `two_tone`, `check_slopes`, `tone_gain_db` |
 | `meisink.wake` | `wake_edges`, `time_mean`, `settling_time`, `wake_figures` |
-| `meisink.fit` | fits of the Verilog-A model: `fit_input_network`, `fit_core`, `fit_follower`, `cubic_coefficient`, `all_pass_cubic`, `fit_noise`, `fit_wake`, `compression_point` |
+| `meisink.fit` | fits of the Verilog-A model: `fit_input_network`, `fit_core`, `fit_follower`, `cubic_coefficient`, `all_pass_cubic`, `fit_noise`, `fit_wake`, `compression_point`, `compressed`, `model_tone_gain_db`, `fit_follower_clip` |
 | `meisink.modelbench` | the model bench, `python3 -m meisink.modelbench`, which signoff runs as a command at each corner |
 
 Every failure raises `meisink.MeasurementError`. Problems with a raw file raise its subclass `RawFileError`: a missing or empty file, a garbled or incomplete header, no variables, fewer data than `No. Points` declares, an unparsable number, or a NaN or infinite value.
@@ -92,8 +92,9 @@ an expected file unwritten.
 
 | step | decks | result |
 | --- | --- | --- |
-| transistor runs | transistor_twotone, transistor_nosinker, transistor_ac, transistor_wake | two-tone records at -30 and -25 dBm a tone and with the sinker's bias off at -30 dBm, AC gain to D and RFOUT, input and output impedance, noise, wake-up and supply current |
+| transistor runs | transistor_twotone, transistor_nosinker, transistor_ac, transistor_wake, transistor_compression | two-tone records at -30 and -25 dBm a tone and with the sinker's bias off at -30 dBm, AC gain to D and RFOUT, input and output impedance, noise, wake-up and supply current, and the first batch of tones at 2.14 GHz |
 | ladder | transistor_twotone, transistor_nosinker | at -35 and then -40 dBm, with the sinker's bias on and off, only while a pair above fails at D or at RFOUT |
+| compression | transistor_compression | the next batches of tones, only while the gain has not yet fallen 1 dB |
 | output stage alone | follower_twotone | lna_buffer with lna_bias, driven at the drain's bias with the drain's tone amplitude at both levels |
 | fit | | model_card.spice and model_parameters.json |
 | model runs | model_ac, model_twotone, model_compression, model_wake | the fitted model at 1.9 to 2.4 GHz |
@@ -106,7 +107,7 @@ an expected file unwritten.
 | `c3`, `tc3` | IM3 products at D against the tones at the control voltage, both levels; `tc3` is the all-pass lag that gives the products their measured phase |
 | `b3`, `tb3` | IM3 products at the output of the stage alone against the tones at its input, less the input's own products |
 | `en2`, `in2` | noise figure over the band, as input voltage noise and drain current noise, neither negative |
-| `icore`, `vclip` | the core's bias current, and the sink current times `rout` + 50 ohm |
+| `vclip` | the transistors' compression point at 2.14 GHz, with every other parameter fixed (see below) |
 | `ion`, `ipd` | supply current at the end of the wake-up record and just before the second PD falling edge |
 | `tau` | the time constant of two equal first-order stages with the transistors' 1% settling time |
 
@@ -118,10 +119,37 @@ one level, and the core's cubic term is fitted from the drain records of the
 pair at D. `MEISINK_JOBS` caps the simulations that run at once (by default
 every simulation of a step runs in parallel).
 
+The compression sweep drives the whole circuit with one tone at 2.14 GHz
+through 50 ohm into 50 ohm and 150 fF, one run a level, and records 50 ns (a
+whole period of the 20 MHz grid) after 100 ns with the tone on. The sinker's
+and the sink's gates shift under a strong tone and settle in about 40 ns. At
+-8 dBm and tt a 300 ns wait moves the gain by 0.006 dB. The levels run in
+batches, and the sweep stops after the first batch in which the gain has
+fallen 1 dB from its value at -30 dBm:
+
+| batch | levels (dBm) |
+| --- | --- |
+| 1, with the other transistor runs | -30, -13.5, -12, -10.5, -9 |
+| 2 | -7.5, -6, -4.5, -3 |
+| 3 | -1.5, 0, 1.5, 3 |
+
+When the gain has not fallen 1 dB at 3 dBm, the bench fails. The input
+compression point is interpolated linearly in dB between the two levels
+about the 1 dB drop.
+
+The model has no feedback from its output to its input, so its steady state
+under one tone follows in one pass (`model_tone_gain_db`): the control voltage
+is a sine, the core's cubic acts on it through its all-pass, the core's
+harmonics pass through the tank, and the follower's cubic and clip act on the
+drain voltage. `fit_follower_clip` bisects on vclip until the model's
+compression point, found on a 0.05 dB grid, equals the transistors'. It fails
+when the fitted cubics alone compress the model before the transistors.
+
 The bench prints the model's `iip3_min_dbm` (two tones 5 MHz either side of
 seven frequencies from 1.9 to 2.4 GHz, 3:1 slope and floor checked at each)
 with the lowest floor margin of that sweep, `iip3_floor_db`,
-`p1db_min_dbm`, `iip3_2140_dbm` and `wake_us`. From the transistors it prints
+`p1db_min_dbm` (lowest in band), `p1db_2140_dbm`, `iip3_2140_dbm` and
+`wake_us`. From the transistors it prints
 the following, at RFOUT under the names shown and at D with `_d` after
 `transistor_iip3`.
 
@@ -134,9 +162,14 @@ the following, at RFOUT under the names shown and at D with `_d` after
 | `sinker_gain_db`, `sinker_gain_d_db` | IIP3 with the sinker's bias on less with it off, at RFOUT and at D |
 | `sinker_ua`, `core_ma` | sinker current (I(Ls) - I(Ld)) and core current (I(Ld)) at the operating point |
 
-It also prints `iip3_error_db` (model against transistors at 2.14 GHz), and
+It also prints `transistor_p1db_dbm` (the compression sweep), `iip3_error_db`
+and `p1db_error_db` (model against transistors at 2.14 GHz, as magnitudes), and
 the largest differences between model and transistors in band of S11, gain
 and noise figure (`s11_error_db`, `gain_error_db`, `nf_error_db`).
+
+model_sweep.json holds the model's IIP3 and compression point at each
+frequency of the sweep, and the transistors' gain at each level that the
+compression sweep ran (`transistor_pin_dbm`, `transistor_gain_db`).
 
 ## Tests
 
