@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.rst"
-BENCHES = ["sp", "noise", "stab", "power", "pd", "wake", "startup", "tone", "twotone", "model"]
+BENCHES = ["sp", "noise", "stab", "power", "pd", "wake", "startup", "tone", "twotone", "stage", "model"]
 
 # name, process, vdd, temp, res and cap, what the crossing tries
 CROSSINGS = [

@@ -4,15 +4,19 @@
 .subckt lna_buffer IN OUT IBB PD VDD VSS
 
 * gate network
-xrgate1 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ four in parallel, about 33 ohm: stability with the drain tank, less noise than 65 ohm
-xrgate2 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
-xrgate3 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
-xrgate4 IN gate VSS sky130_fd_pr__res_high_po w=5.73 l=1
+* The gate takes about three quarters of D through a capacitive divider. The stage's own IM3,
+* referred to RFIN, falls dB for dB with the gain ahead of it, and the divider adds
+* no noise, where the 33 ohm gate resistor it replaces cost 0.1 dB of noise figure.
+* Seen from D the input stays capacitive, and its series resistance, no lower than
+* -5 ohm from 0.1 to 10 GHz at tt, ss_hot and ff_cold, is small beside Rdeq.
+xcseries IN gate sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF
+xcshunt gate VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ about 0.29 pF, with the gate's own 0.18 pF sets the ratio
+xrdc IN gate VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm, the gate's dc from D
 
 * The 10 pF output capacitor makes the follower's load capacitive below about 1 GHz, where the
 * input resistance turns negative. A series resistor large enough to cancel it would cut the gain
-* to about a third, so this bleed to VDD cancels it instead. It carries only the drain inductor's
-* DC drop over 20 kohm, a few uA.
+* to about a third, so this bleed to VDD cancels it instead. With xrdc it carries the drain
+* inductor's DC drop over 40 kohm, a few uA.
 xrbleed gate VDD VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm
 
 * follower
