@@ -19,7 +19,7 @@ xmsink pibn ncopy VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 
 xmpibn pibn pibn VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ about 24 uA
 xmibn IBN pibn VDD VDD sky130_fd_pr__pfet_01v8 w=232 l=2 nf=29 ad=33.64 as=33.64 pd=240.4 ps=240.4 $ 29 fingers against 3
 
-* ibp units
+* ibp units, six: with Cpx's lag on PX, four left the sinker short of current at ss_hot
 * each unit pair sinks about 5 uA at tt, so IBP is set by the number of pairs
 * the unit is 9 um wide against the 8 um fingers of xmref because its cascode
 * holds the drain near 0.2 V, where it conducts about 11% less
@@ -31,6 +31,10 @@ xmibp3 ibpunit3 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.
 xmibpcas3 IBP ncopy ibpunit3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
 xmibp4 ibpunit4 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ unit
 xmibpcas4 IBP ncopy ibpunit4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
+xmibp5 ibpunit5 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ unit
+xmibpcas5 IBP ncopy ibpunit5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
+xmibp6 ibpunit6 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ unit
+xmibpcas6 IBP ncopy ibpunit6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt to leave the unit saturated
 
 * sinker cascode gate
 * VCP is one drop below VDD less the vsg of a diode at mpc's current density, so mp

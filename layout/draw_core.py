@@ -40,6 +40,7 @@ SINKER = {
     "XMDC": {"fingers": 2},  # 5 um fingers, beside the row
     "XRB": {"w": 0.69, "l": 24.2},
     "XCVCP": {"w": 30.0, "l": 30.0},
+    "XCPX": {"w": 24.15, "l": 2.75},
 }
 
 
@@ -536,6 +537,20 @@ def draw(d):
     # VDD plate, out to the right
     d.rect("m3", sinker.x0 - 0.1, yp + 3.5, right_edge, yp + 4.75)
     d.stack("m1", "m3", pinner[2], yp + 3.95, pinner[2] + 0.41, yp + 4.75)
+
+    # cpx above the ring, PX up to it on met4 from two stripes. its VDD plate drops to the ring beyond
+    # its right end because Magic allows no via2 under a MIM, and it keeps at least 1.4 um from
+    # every other met3 (Cdq's plate, D's track, the VDD plate), where Magic asks for 1.34 um
+    size = SINKER["XCPX"]
+    cpx = mim(d, xp + 2.5, base + 11.9 - size["l"], size["w"], size["l"])
+    tab = (cpx["bottom"][2], cpx["bottom"][2] + 1.4)
+    d.rect("m3", tab[0], pinner[3], tab[1], cpx["bottom"][3])
+    d.stack("m1", "m3", tab[0], pinner[3], tab[1], pinner[3] + 0.41)
+    stripes = [sinker.region_x(index) for index, net in enumerate(sinker.regions) if net == "PX"]
+    stripes = [x for x in stripes if cpx["top"][0] + 0.3 <= x <= cpx["top"][2] - 0.3]
+    for x in (stripes[len(stripes) // 4], stripes[3 * len(stripes) // 4]):
+        d.stack("m2", "m4", x - 0.3, yp + 1.75, x + 0.3, yp + 2.25)
+        d.rect("m4", x - 0.3, yp + 1.75, x + 0.3, cpx["top"][1] + 0.5)
 
     # XMCGP: VDD to the ring, CG on met3 to M2's gate, PD from the gap
     for index in (0, 2):
