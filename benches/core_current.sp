@@ -14,7 +14,7 @@ VIBP ibp vdd 0
 * gate resistances of the level above, and the inductors
 RGATE_M1 g gm1 4.6
 RGATE_MP pg pgm 2.7
-XLD vdd d ind_q10 l=7.2n
+XLD vdd d ind_q10 l=8n
 XLS s 0 ind_q10 l=0.85n
 
 XDUT g gm1 s d ibn ibp vcp pg pgm pd vdd 0 lna_core

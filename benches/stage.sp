@@ -25,7 +25,7 @@ XDUT rfin rfout pd vdd 0 meisink
 * wiring on D, about a tenth of the capacitance at D
 IDRIVE1 drain 0 dc {idrain} ac 1 sin({idrain} {drive1*vtone} 2.135e9)
 IDRIVE2 drain 0 dc 0 sin(0 {drive2*vtone} 2.145e9)
-XLD vdd drain ind_q10 l=7.2n
+XLD vdd drain ind_q10 l=8n
 XRDEQ drain deq 0 sky130_fd_pr__res_high_po w=5.73 l=0.8
 XCDQ deq 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 CW_DRAIN drain 0 20f
@@ -50,7 +50,8 @@ op
 let stage_drain_v = v(drain)
 print stage_drain_v
 
-* tone currents that give the stage's drain the amplitude of D
+* tone currents that give the stage's drain the amplitude of D, with gain_d_db
+* taken from the source's open-circuit voltage, as vtone is
 ac lin 3 2.135e9 2.145e9
 let gain_d = abs(v(xdut.d))
 let drive = gain_d/abs(v(drain))

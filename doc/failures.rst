@@ -583,3 +583,114 @@ instantiates that cell itself, and benches instantiate meisink, so on the
 extraction the vector was missing and the run gave no figure. PX and DX are
 now nets of lna_core (ports of lna_sinker), whose extracted names equal the
 schematic's, and the bench reads xdut.xcore.px and xdut.xcore.dx.
+
+Designed capacitance on PX
+--------------------------
+
+The sinker's gain at D rested on PX's wiring. A two-tone at tt (-35 and -30
+dBm a tone, 4 ps, the sinker's bias on and tied off at IBP) gave 4.13 dB on
+the schematic of lna_core and 5.70 dB on its extraction, whose 63 fF of
+wiring on PX lags the sinker's current. PX's capacitance is now a MIM of
+lna_sinker (Cpx), drawn above the sinker's ring, and the IBP units went from
+four to six. This is the fourth attempt on the rows at D.
+
+A sweep with a kit MIM added from PX to VDD on the extraction of revision
+2c51d0a (86 two-tone records, every IM3 slope from 2.99 to 3.11) gave the
+sinker's gain at D, in dB, at the two limiting corners (ss_hot / ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM added
+     - four units
+     - five units
+     - six units
+   * - 25 fF
+     - 2.06 / 2.35
+     -
+     -
+   * - 50 fF
+     - 1.81 / 2.72
+     - 2.56 / 1.85
+     - 3.04 / 1.36
+   * - 100 fF
+     - 1.41 / 3.58
+     - 2.09 / 2.41
+     - 2.64 / 1.75
+   * - 150 fF
+     - 1.12 / 4.52
+     -
+     - 2.23 / 2.21
+   * - 200 fF
+     -
+     -
+     - 1.88 / 2.74
+
+The capacitance helps ff_cold, which lacks lag, and costs ss_hot, which
+lacks current, so the worst corner tops out near 2.2 dB with four, five or
+six units. Six units keep tt highest (5.99 dB at 150 fF against about 5.3 dB
+with five). Three drawn sizes with six units were run through the model bench
+at every corner on the extracted core (gain at D in dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cpx
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - 25.7 x 2.75 um, about 150 fF
+     - 5.94
+     - 4.14
+     - 2.11
+     - 3.13
+     - 2.32
+   * - 24.15 x 2.75 um, about 141 fF
+     - 5.97
+     - 4.32
+     - 2.18
+     - 3.05
+     - 2.23
+   * - 22.25 x 2.75 um, about 130 fF
+     - 5.97
+     - 4.56
+     - 2.26
+     - 2.96
+     - 2.12
+
+The middle size gives the best worst corner. With the output stage's gate
+resistor, whose noise it shared, it put the noise figure at tt at 3.40 dB,
+and Mpc's noise grows with the lag. The output stage's divider then took
+0.03 dB off the noise figure and the middle size was kept. The rows at D stay
+short, on signoff/pending: the same capacitance and current cannot give
+ss_hot its current and ff_cold its lag. On the schematic of lna_core at tt the
+sinker's gain at D is 5.23 dB against 5.97 dB extracted (130 fF size, model
+bench), 0.74 dB apart where the wiring alone had put them 1.57 dB apart.
+
+Model compression from the sink current
+---------------------------------------
+
+The model clipped the core at its bias current and the output stage at the
+sink current times (rout + 50 ohm), as a class-A stage would. The push-pull
+stage has no such limit, and at tt its P1dB lay above -11 dBm where the model
+gave about -13 dBm. A tone stepped through the whole circuit at 2.14 GHz now
+gives the transistors' P1dB at every corner, and the model's output clip is
+fitted to it. Three forms fell short on the way:
+
+- With the core's clip kept, the model compressed at -14.2 dBm with no clip
+  at the output (card of ff_cold), because the core's peak current reaches
+  its bias near -15 dBm. At -8 dBm the transistors' drain compresses by only
+  0.48 dB of the 1.89 dB at RFOUT (tt), so the core's clip was removed.
+- A clip of sixteenth order matched P1dB but fell 0.32 dB at -12 dBm against
+  the transistors' 0.42 dB, and 2.28 against 1.88 dB at -8 dBm. A fourth-order
+  clip fell 0.52 and 1.70 dB there. The eighth-order clip falls 0.41 and
+  2.03 dB, and at -25 dBm a tone its own IM3 lies about 40 dB under the fitted
+  cubics'.
+- Levels 2 dB apart placed P1dB 0.11 dB low on a cubic curve by linear
+  interpolation, so the transistor levels are 1.5 dB apart.
+
+The fitted model's P1dB at 2.14 GHz was within 0.05 dB of the transistors' at
+tt, ss_hot and ff_cold (model bench on the extracted core, the output stage of
+revision 2c51d0a), with the IIP3 agreement moved by 0.002 dB at most.

@@ -118,13 +118,17 @@ def model_sweep(path):
     except json.JSONDecodeError as exc:
         raise MeasurementError(f"{path}: not JSON ({exc})") from None
     keys = ("frequency", "iip3_dbm", "p1db_dbm")
-    absent = [key for key in keys if key not in sweep]
+    tone_keys = ("transistor_pin_dbm", "transistor_gain_db")
+    absent = [key for key in keys + tone_keys if key not in sweep]
     if absent:
         raise MeasurementError(f"{path} holds no {', '.join(absent)}")
     values = [np.asarray(sweep[key], dtype=float) for key in keys]
     if len({value.size for value in values}) != 1:
         raise MeasurementError(f"{path}: frequency, iip3_dbm and p1db_dbm differ in length")
-    return dict(zip(keys, values))
+    tones = [np.asarray(sweep[key], dtype=float) for key in tone_keys]
+    if tones[0].size != tones[1].size or tones[0].size < 2:
+        raise MeasurementError(f"{path}: transistor_pin_dbm and transistor_gain_db differ in length or are short")
+    return dict(zip(keys + tone_keys, values + tones))
 
 
 def plot_model(out, model):
@@ -141,6 +145,17 @@ def plot_model(out, model):
         axes.set_xlabel("Frequency (GHz)")
         axes.set_ylabel(label)
         save(fig, axes, out / f"{name}.png", MODEL, missing)
+
+    fig, axes = figure("Gain compression of a 2.14 GHz tone through the whole circuit")
+    for corner, sweep in data.items():
+        order = np.argsort(sweep["transistor_pin_dbm"])
+        level = sweep["transistor_pin_dbm"][order]
+        gain = sweep["transistor_gain_db"][order]
+        axes.plot(level, gain - gain[0], marker="o", markersize=4, color=COLOURS[corner], label=corner)
+    axes.axhline(-1, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("Input power (dBm)")
+    axes.set_ylabel("Gain less its value at the lowest level (dB)")
+    save(fig, axes, out / "compression.png", TRANSISTORS, missing)
 
 
 def wake_record(path):

@@ -14,7 +14,7 @@ XCIN RFIN LGIN sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * lumped inductors, off the drawn core
 XLG LGIN G ind_q10 l=6.0n $ centres S11 on the band with the drawn core's capacitance on G and PG
 XLS S VSS ind_q10 l=0.85n
-XLD VDD D ind_q10 l=7.2n $ resonates D with the output stage's divider in the band
+XLD VDD D ind_q10 l=8n
 
 XCORE G GM1 S D IBN IBP VCP PG PGM PD VDD VSS lna_core
 

@@ -10,10 +10,10 @@ pin with a defined wake-up. It runs from one supply of 1.7 to 1.9 V over -40 to
  RFIN -- Cin -- Lg --+-- G -------------------+                          VDD
                      |                        |                           |
              R1 to the replica          Cc -- PG -- Mp (sinker)         Ld || Rdeq
-                     |                              |                     |
+                     |                              +-- PX -- Cpx         |
                      |                        VCP - Mpc (its cascode)     |
                      |                              |                     |
-                    M1 ------------ X --------------+---- M2 ------------ D -- push-pull follower -- Cout -- RFOUT
+                    M1 ------------ X --------------+---- M2 ------------ D -- divider -- push-pull follower -- Cout -- RFOUT
                      |
                     Ls      lna_bias: beta multiplier, VGS/R leg, IBP units, VCP replica, PD inverter
 ```
@@ -28,11 +28,15 @@ terms. Mpc's gate sits on VCP, which a replica in lna_bias holds one drop of
 about 0.4 V below VDD less the source-gate voltage of a diode at Mpc's current
 density, so Mp keeps at least 0.3 V across it at every corner. Mp's bias
 device shares Mp's common centroid and has its own cascode on VCP, so its
-drain copies Mp's; four IBP units of the reference feed it, and Rb returns
-its gate voltage to Mp's gate. The gate, source and drain inductors are lumped
+drain copies Mp's; six IBP units of the reference feed it, and Rb returns
+its gate voltage to Mp's gate. A MIM capacitor Cpx on PX, the node between Mp
+and Mpc, sets with Mpc's gm the lag that brings the sinker's third-order
+current into anti-phase with M1's. The gate, source and drain inductors are lumped
 models with a Q of 10, outside the drawn core. The output follower's drain
 resistor drives its current sink in antiphase, so the output stage works
-push-pull.
+push-pull. Its gate takes about three quarters of D through a capacitive
+divider, which lowers the stage's own IM3 referred to RFIN dB for dB at no
+cost in noise.
 
 ## Blocks
 
@@ -41,10 +45,10 @@ push-pull.
 | meisink | ip/meisink.spice | top level: Cin, Lg, Ls, Ld, core, bias, buffer |
 | lna_core | ip/lna_core.spice | the drawn core: cascode, sinker, replica mirror |
 | lna_cascode | ip/lna_cascode.spice | M1 (40 x 4 um), M2 (80 x 3 um), Cex, Rdeq, cascode gate switch and decoupling |
-| lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its cascode Mpc (20 x 5 um), the bias device and its cascode, Cc, Rb, VCP's decoupling |
+| lna_sinker | ip/lna_sinker.spice | Mp (80 x 5 um), its cascode Mpc (20 x 5 um), Cpx (about 140 fF), the bias device and its cascode, Cc, Rb, VCP's decoupling |
 | lna_mirror | ip/lna_mirror.spice | replica of M1, one 4.3 um finger (about 1:37), R1, power-down pull-down |
-| lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, the sinker's four IBP units, the VCP replica, PD inverter, output mirrors |
-| lna_buffer | ip/lna_buffer.spice | push-pull source follower: a 27 ohm drain resistor drives the 1:40 sink through 3 pF; output MIM |
+| lna_bias | ip/lna_bias.spice | beta-multiplier reference with start-up, VGS/R leg, the sinker's six IBP units, the VCP replica, PD inverter, output mirrors |
+| lna_buffer | ip/lna_buffer.spice | 0.65 pF gate divider, push-pull source follower (330 x 0.165 um lvt): a 24 ohm drain resistor drives the 1:48 sink through 3 pF; output MIM |
 | ind_q10 | ip/ind_q10.spice | inductor with series loss for Q = 10 at 2.14 GHz |
 | model | model/meisink.va | Verilog-A model of the whole amplifier, fitted at each corner |
 
@@ -145,13 +149,16 @@ project's own, printed at every corner.
 model/meisink.va is a Verilog-A model of the whole amplifier with its pins,
 compiled by OpenVAF into build/model/. It has a series input network, a
 transconductance with a cubic term into a parallel drain tank, an output
-stage with its own cubic term and a clip at its sink current, an
+stage with its own cubic term and an eighth-order clip, an
 input-referred noise source, the supply current and a wake-up envelope that
 is a smooth function of V(PD) through two first-order states. The model bench
 (signoff bench `model`, meisink/modelbench.py) fits its parameters at every
 corner from runs of the extracted core and of the output stage alone made in
 the same run, sweeps two tones and compression across the band on the model,
-and compares the model's IIP3 at 2.14 GHz with a transistor two-tone.
+and compares the model's IIP3 at 2.14 GHz with a transistor two-tone. The
+clip is fitted so that the model's P1dB at 2.14 GHz equals the transistors',
+from a tone stepped through the whole circuit in 1.5 dB steps until its gain
+has fallen by 1 dB.
 doc/datasheet.rst lists its equations, its fit errors and its limits.
 
 ## Layout
@@ -159,9 +166,9 @@ doc/datasheet.rst lists its equations, its fit errors and its limits.
 lna_core is drawn by layout/draw_core.py with klayout.db: M1 in two halves
 about its replica with dummies; Mp, its cascode Mpc and the bias device Md in
 one diffusion as a second common centroid, each pair of Mpc fingers between
-the two drains of an Mp unit so that the node between them stays small, and
-Md's cascode Mdc beside it; M2, the switches, the resistors and the MIM
-capacitors, with ports labelled on metal.
+the two drains of an Mp unit, and Md's cascode Mdc beside it; Cpx above the
+sinker's ring, reached from the PX stripes on metal 4; M2, the switches, the
+resistors and the other MIM capacitors, with ports labelled on metal.
 The run is DRC clean in KLayout and Magic and matches its schematic in
 netgen. It covers 11308 um2 and its wiring adds 1131 fF
 (signoff/lna_core.toml). doc/lna_core_layout.png is drawn from the GDS by
