@@ -62,10 +62,11 @@ print gain_d_db
 alterparam drive1 = $&drive1
 alterparam drive2 = $&drive2
 
-* the same ladder as the whole circuit's two-tone
-foreach level -30 -25 -35 -40
-  if $level < -30
-    shell PYTHONPATH=$ROOT python3 -m meisink needs --dir . --f1 2.135e9 --f2 2.145e9 --load 50 --level {$level} --write stage_needs_{$level}.raw stage_-30.raw -30 stage_-25.raw -25 stage_-35.raw -35 stage_-40.raw -40
+* the ladder starts at -30/-35 dBm, because at -25 dBm the stage's fifth order
+* left the 3:1 slope at every corner (whole run of revision 07604a9)
+foreach level -30 -35 -40
+  if $level < -35
+    shell PYTHONPATH=$ROOT python3 -m meisink needs --dir . --f1 2.135e9 --f2 2.145e9 --load 50 --level {$level} --write stage_needs_{$level}.raw stage_-30.raw -30 stage_-35.raw -35 stage_-40.raw -40
     load stage_needs_{$level}.raw
     if needed = 0
       break

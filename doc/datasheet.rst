@@ -28,29 +28,33 @@ Block diagram
    RFIN -- Cin -- Lg --+-- G -------------------+                          VDD
                        |                        |                           |
                R1 to the replica          Cc -- PG -- Mp (sinker)         Ld || Rdeq
-                       |                              |                     |
+                       |                              +-- PX -- Cpx         |
                        |                        VCP - Mpc (its cascode)     |
                        |                              |                     |
-                      M1 ------------ X --------------+---- M2 ------------ D -- follower -- Cout -- RFOUT
-                       |                                                          |
-                      Ls                                          drain resistor -> 3 pF -> sink
+                      M1 ------------ X --------------+---- M2 ------------ D -- 0.65 pF -- follower -- Cout -- RFOUT
+                       |                                                                       |
+                      Ls                                                       drain resistor -> 3 pF -> sink
 
    lna_bias: beta-multiplier reference with start-up, VGS/R leg for the output
-   stage, four IBP units for the sinker, the VCP replica, PD inverter,
+   stage, six IBP units for the sinker, the VCP replica, PD inverter,
    power-down switches
 
 Mp is biased where its third-order transconductance has the opposite sign to
 M1's, so its IM3 current cancels part of M1's at X. Its cascode Mpc holds Mp's
 drain still against the swing on X, which would otherwise undo about half of
-Mp's third-order current through its gate-drain terms, and the pole of the
-node between them gives the sinker's current the lag that its cancellation
-needs, so no series resistor sits in the sinker's gate. Mpc's gate sits on
+Mp's third-order current through its gate-drain terms. The pole of PX, the
+node between them, with Cpx (about 140 fF) and Mpc's gm gives the sinker's
+current the lag that its cancellation needs, so no series resistor sits in
+the sinker's gate. Mpc's gate sits on
 VCP, which a replica in lna_bias holds one drop below VDD less the
 source-gate voltage of a diode at Mpc's current density; the drop comes from
 the VGS/R leg's current, so Mp keeps 0.35 to 0.41 V across it at every
 corner. The bias device Md shares Mp's common centroid and has its own cascode
-on VCP, so its drain copies Mp's. The follower's drain resistor drives the
-current sink through 3 pF in antiphase, so the output stage works push-pull.
+on VCP, so its drain copies Mp's. The follower's gate takes about three
+quarters of D through a 0.65 pF divider with no series resistor, which lowers
+the stage's IM3 referred to RFIN by as much as the gain it gives up. The
+follower's 24 ohm drain resistor drives the 1:48 current sink through 3 pF in
+antiphase, so the output stage works push-pull.
 
 Pins
 ----
@@ -465,8 +469,9 @@ Layout
 lna_core covers 11308 um2 and its wiring adds 1131 fF (signoff/lna_core.toml).
 M1 is split into two halves about its replica with dummies. Mp, its cascode
 Mpc and the bias device Md share one diffusion as a second common centroid,
-each pair of Mpc fingers between the two drains of an Mp unit so that the
-node between them stays small, and Md's cascode Mdc sits beside the row. The
+each pair of Mpc fingers between the two drains of an Mp unit, and Md's
+cascode Mdc sits beside the row. Cpx sits above the sinker's ring and is
+reached from two PX stripes on metal 4. The
 drawing passes DRC in KLayout and Magic and matches its schematic in netgen.
 The inductors, Cin, the bias block and the output stage are not drawn.
 
@@ -498,10 +503,10 @@ corner.
      - af (vd + b3 wd^3) behind rout and cout, wd being vd through its own
        all-pass
      - af, b3, tb3, rout, cout
-   * - clips
-     - x / (1 + (x/L)^16)^(1/16), at icore on the core current and vclip on
-       the output stage
-     - icore, vclip
+   * - clip
+     - x / (1 + (x/vclip)^8)^(1/8) on the output stage's drive; the core is
+       not clipped
+     - vclip
    * - supply
      - I(VDD) = ipd + e (ion - ipd)
      - ion, ipd
@@ -517,8 +522,10 @@ the input impedance, the core and tank from the drain voltage, the output
 stage from the output impedance and the drain-to-output transfer, the core's
 cubic from the IM3 products at D of a two-tone of the whole amplifier, the
 output stage's cubic from a two-tone of lna_buffer alone, the noise from the
-noise figure, and tau from the wake-up time. It then sweeps the model and
-compares it with the transistors.
+noise figure, tau from the wake-up time, and vclip so that the model's P1dB
+at 2.14 GHz equals the transistors', from a tone stepped through the whole
+circuit in 1.5 dB steps until its gain has fallen by 1 dB. It then sweeps the
+model and compares it with the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -582,9 +589,9 @@ Limits of the model:
 - The cubics are fitted at 2.14 GHz. Across the band their phases follow the
   all-pass and the tank, not the transistors, and the model's gain differs
   from the transistors' by up to 1.03 dB at the band edges.
-- The input 1 dB compression point comes from the model alone. Its clips are
-  set from the core's bias current and the output stage's sink current, and
-  no transistor compression run was compared with it.
+- The compression is fitted at 2.14 GHz only; elsewhere in the band the
+  model's P1dB follows its own gain. Far above P1dB only the output clip
+  bounds RFOUT, and the model's drain voltage has no bound.
 - The wake-up envelope has the transistors' 1% settling time but not their
   waveform, and power-down entry uses the same time constant.
 - The supply current does not follow the supply voltage within a corner.

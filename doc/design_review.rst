@@ -246,12 +246,15 @@ and AC decks. The findings that the cascoded sinker answers follow.
        core's at tt and 2.75 dB under at ff_hot, so it, not the core, limits
        the IIP3 at RFOUT, and the sinker's gain at D shrinks at RFOUT.
      - hides the sinker at the output
-     - The sinker's rows are taken at D, where the core alone sets them; the
-       rows at RFOUT name the output stage as the part that limits them. The
-       stage itself is the next change.
-     - model bench, every corner: transistor IIP3 at D and at RFOUT with the
-       sinker's bias on and off (rows sinker_gain_d, sinker_gain_d_typical,
-       iip3_d, iip3_d_typical, stretch row sinker_gain_out)
+     - The sinker's rows are taken at D, where the core alone sets them. The
+       output stage's gate now takes about three quarters of D through a
+       0.65 pF divider with no series resistor, and its follower is 0.165 um
+       long with a 1:48 sink, so its own IIP3 referred to RFIN is held at
+       +6 dBm at every corner by a row of its own.
+     - stage bench, every corner (row stage_iip3); model bench, every corner:
+       transistor IIP3 at D and at RFOUT with the sinker's bias on and off
+       (rows iip3_transistors, sinker_gain_out, sinker_gain_d, iip3_d and
+       their typical rows)
    * - G6
      - At ss_cold the core's current is within 1% 0.75 us after PD falls but
        the sinker's only at 1.06 us, and no row times the sinker.
@@ -291,3 +294,56 @@ and AC decks. The findings that the cascoded sinker answers follow.
        level of VSS on the sinker's gate was tried and left it slower (design
        failures, "Sinker wake after power-down").
      - wake bench, every corner (rows sinker_wake and wake_up)
+
+Review of the cascoded sinker
+-----------------------------
+
+The cascoded sinker as landed was read as netlists, the extracted lna_core and
+the records of the design failures, and its IIP3 figures were checked with a
+two-tone written for the review. These findings, and G3 from the review of
+the drawn core, are answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G3
+     - The model's P1dB comes from a class-A clip at the sink current, while
+       the push-pull stage has none. At tt the transistors compress by 0.57 dB
+       at -11 dBm and the model's P1dB there is about -13 dBm.
+     - a datasheet figure that the transistors do not show
+     - A tone stepped through the whole circuit at 2.14 GHz in 1.5 dB steps
+       until its gain has fallen 1 dB gives the transistors' P1dB at every
+       corner, and the model's eighth-order output clip is fitted to it. The
+       core's clip at its bias current is gone.
+     - model bench, every corner (row model_p1db, within 1 dB); unit tests of
+       the clip fit and the sweep's stopping
+   * - J1
+     - The sinker's gain at D is 4.13 dB on the schematic and 5.70 dB on the
+       extraction at tt, because the wiring on PX lags the sinker's current.
+     - the distinguishing figure rests on routing
+     - Cpx, about 140 fF from PX to VDD, is a MIM of lna_sinker, drawn above
+       the sinker's ring, with six IBP units. It was sized for the best worst
+       corner at D and recorded as the fourth attempt on the rows at D.
+     - model bench, every corner on the extracted core, and once at tt on the
+       schematic (design failures, "Designed capacitance on PX")
+   * - J2
+     - ``make typical`` in a clean clone exits 2 because two rows at tt that
+       stand on signoff/pending miss.
+     - the first command reads as broken
+     - ``make typical`` names the rows that miss but stand on signoff/pending
+       as pending and exits 0 unless another row missed or a bench failed.
+     - ``make typical`` in a clean clone with an empty HOME
+   * - J3
+     - The README said that no bias source of the kit's devices gives the
+       sinker the current that ss_hot needs, but a current proportional to
+       absolute temperature and a trimmed current were never tried.
+     - a claim wider than the attempts
+     - The README, the design failures and signoff/pending list what was
+       tried and what was not.
+     - reading

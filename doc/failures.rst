@@ -660,10 +660,11 @@ at every corner on the extracted core (gain at D in dB):
      - 2.96
      - 2.12
 
-The middle size gives the best worst corner. With the output stage's gate
-resistor, whose noise it shared, it put the noise figure at tt at 3.40 dB,
-and Mpc's noise grows with the lag. The output stage's divider then took
-0.03 dB off the noise figure and the middle size was kept. The rows at D stay
+The middle size gives the best worst corner. Mpc's noise grows with the lag,
+and with the output stage of revision 2c51d0a this size put the noise figure
+at tt at 3.402 dB, over the 3.40 dB that keeps 0.1 dB under the stretch row.
+The new output stage's gate divider, which has no series resistor, left
+room for it (3.387 dB at tt), so the middle size was kept. The rows at D stay
 short, on signoff/pending: the same capacitance and current cannot give
 ss_hot its current and ff_cold its lag. On the schematic of lna_core at tt the
 sinker's gain at D is 5.23 dB against 5.97 dB extracted (130 fF size, model
@@ -694,3 +695,66 @@ fitted to it. Three forms fell short on the way:
 The fitted model's P1dB at 2.14 GHz was within 0.05 dB of the transistors' at
 tt, ss_hot and ff_cold (model bench on the extracted core, the output stage of
 revision 2c51d0a), with the IIP3 agreement moved by 0.002 dB at most.
+
+Output stage short of +6 dBm at the hot corners
+-----------------------------------------------
+
+The stage bench drives the output stage alone from D's impedance at D's DC
+level and level. The push-pull stage of revision 2c51d0a gave +5.62 dBm at
+tt, +6.25 at ss_cold, +4.16 at ss_hot, +4.53 at ff_hot and +6.12 at ff_cold,
+referred to RFIN, against +6 dBm at every corner. The attempts below are
+study copies driven as the bench drives the stage, one record at -30 dBm a
+tone, with no slope check, unless the stage bench is named.
+
+- A balance that follows the corners. An ideal drain resistor from 14 to
+  40 ohm gave at best +5.66 dBm at tt (27 ohm), +6.31 at ss_cold (33),
+  +4.22 at ss_hot (33), +4.75 at ff_hot (18) and +6.36 at ff_cold (18), only
+  0.06 to 0.23 dB over the poly resistor, whose value already moves with the
+  resistor corner. A drain load or sink bias that tracks the corners cannot
+  close the hot corners, so none was built.
+- A cascoded follower. An ideal bootstrap of the follower's drain gained
+  2.5 dB at tt and 1.4 dB at ss_hot, so the drain-source modulation is a main
+  source of the stage's IM3. Real cascodes lost 1.3 to 3 dB (lvt, the gate
+  tied to or AC-coupled from the follower's gate), because the follower was
+  left 0.17 to 0.27 V, and a native 3.3 V device lost 10 dB or more.
+- Single changes: 0.3 to 1.2 pF on the drain node, 10 or 25 ohm in series
+  with the sink's gate, an ideal body tie, an ideal sink cascode, a 0.3 um
+  sink, a regular-Vt follower and a 0.25 um follower each lost 0.1 to 2 dB or
+  changed nothing.
+- A capacitive divider at the follower's gate (1.2 pF series and 0.29 pF
+  shunt, Ld 7.2 nH) on the stage of revision 2c51d0a, which lowers S21 by
+  2.7 dB and the stage's IM3 referred to RFIN by as much. Removing the 33 ohm
+  gate resistor took 0.03 dB off the noise figure at tt. The stage bench gave
+  +6.36 dBm at ss_hot and +6.28 at ff_hot, and the whole run of revision
+  75b3b0e gave +7.76 at tt, +8.42 at ss_cold, +6.33 at ss_hot, +6.18 at
+  ff_hot and +8.06 at ff_cold. The IIP3 at RFOUT then reached +5.22 dBm at tt
+  but +2.99 dBm at its worst corner, under the +3 dBm row.
+
+The stage now has a 0.65 pF divider from D into the follower's own gate
+capacitance, no series gate resistor, a 1:48 sink and a 24 ohm drain load,
+which gave +7.57 dBm at ss_hot and +9.12 at ff_hot with a 0.18 um follower.
+That follower lowers its gm and put the noise figure at tt at 3.413 dB with
+the designed capacitance on PX, so the follower is 330 x 0.165 um: +7.67 dBm
+at ss_hot and +7.62 at ff_hot (stage bench) at 3.387 dB. The supply power at
+tt rises by about 3 mW.
+
+Rows at RFOUT
+-------------
+
+With the final output stage the whole run of revision 07604a9 gives an IIP3
+at RFOUT of +5.87 dBm at tt, against the +6 dBm row, and a sinker's gain at
+RFOUT of 1.42 dB at ff_hot, 1.78 dB at ff_cold and 1.88 dB at ss_hot, against
+the 2 dB row. The core's IM3 at D and the stage's add nearly in phase, so the
+intercepts combine as 1/P = 1/P_D + 1/P_stage and the sinker's gain at RFOUT
+stays under its gain at D. At ff_cold the gain at D is 1.91 dB, so no output
+stage can give 2 dB at RFOUT. At ff_hot (+7.88 dBm at D with the sinker, +5.27
+dBm without) 2 dB needs the stage at about +11.8 dBm, about 4 dB over its own
+figure there, and the one lever that paid, less gain ahead of the stage,
+would take S21 at ff_hot from 12.46 dB to under its 10 dB row. At tt the
++6 dBm row needs the stage near +10 dBm beside +9.08 dBm at D; the same lever
+lowers S21 freely there but adds the stage's noise, and the noise figure at
+tt is 3.387 dB against the 3.40 dB that keeps 0.1 dB under the stretch row.
+The attempts are the three stages of "Output stage short of +6 dBm at the hot
+corners": the push-pull stage of revision 2c51d0a (+3.91 dBm at tt, CI run of
+revision 1f82c32), the 1.2 pF divider with a 0.15 um follower (+5.22 dBm at
+tt, +2.99 at ss_hot, whole run of revision 75b3b0e) and the final stage.
