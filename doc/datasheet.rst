@@ -6,8 +6,8 @@ Low-noise amplifier, 1.9 to 2.4 GHz, SKY130, with a folded PMOS IMD sinker
 
 meisink is an inductively degenerated cascode low-noise amplifier for a
 multistandard receiver that duty-cycles its front end. Its gain is flat within
-0.75 dB from 1.9 to 2.4 GHz, a power-down pin collapses its bias, and it
-wakes within 0.78 us, its sinker within 0.94 us. A PMOS IMD sinker,
+0.67 dB from 1.9 to 2.4 GHz, a power-down pin collapses its bias, and it
+wakes within 0.64 us, its sinker within 0.79 us. A PMOS IMD sinker,
 AC-coupled to the input device's gate and folded through its own cascode into
 the cascode node, cancels part of the input device's third-order current. The
 output is a push-pull source follower that drives a 50 ohm test load in
@@ -16,9 +16,10 @@ parallel with 150 fF of mixer gate capacitance.
 The macro is a drawn core (lna_core: the cascode, the sinker with its cascode
 and the bias mirror) with the gate, source and drain inductors as lumped
 models of Q 10 outside it, the bias block and the output stage. Every figure
-in this datasheet comes from the CI run of revision 1f82c32 (``signoff run
-signoff/meisink.toml`` in ``make check`` on a clean clone), whose tables are
-left in build/signoff/meisink/spec/, unless another source is named.
+in this datasheet comes from the whole sign-off run of revision 07604a9
+(``make check`` in the working tree: ``signoff run`` on signoff/lna_core.toml
+and signoff/meisink.toml), whose tables are left in
+build/signoff/meisink/spec/, unless another source is named.
 
 Block diagram
 -------------
@@ -135,135 +136,149 @@ model fitted at that corner.
      - source
    * - gain S21
      - lowest in band
-     - 14.96
-     - 15.29
-     - 15.76
+     - 12.46
+     - 13.06
+     - 13.21
      - dB
      - extracted core
    * - gain window
      - highest less lowest S21 in band
-     - 0.67
-     - 0.70
-     - 0.74
+     - 0.61
+     - 0.64
+     - 0.66
      - dB
      - extracted core
    * - input return loss S11
      - highest in band
-     - -9.09
+     - -9.06
      - -8.27
-     - -7.20
+     - -7.21
      - dB
      - extracted core
    * - noise figure
      - highest in band, source at 290 K
-     - 2.40
-     - 3.38
+     - 2.41
+     - 3.39
      - 4.43
      - dB
      - extracted core
    * - IIP3
      - two tones 5 MHz apart, lowest in band
-     - 0.86
-     - 3.08
-     - 3.08
+     - 2.72
+     - 4.88
+     - 4.88
      - dBm
      - model
    * - IIP3 at 2.14 GHz
      - two tones 5 MHz either side, at RFOUT
-     - 1.81
-     - 3.91
-     - 3.91
+     - 3.41
+     - 5.87
+     - 5.87
      - dBm
      - extracted core
    * - IIP3 of the core at 2.14 GHz
      - the same, read at the drain D
-     - 4.58
-     - 9.21
-     - 9.21
+     - 4.40
+     - 9.08
+     - 9.08
+     - dBm
+     - extracted core
+   * - IIP3 of the output stage alone
+     - driven from D's impedance and level, referred to RFIN
+     - 7.62
+     - 9.00
+     - 9.59
+     - dBm
+     - schematic (lna_buffer)
+   * - input 1 dB compression at 2.14 GHz
+     - a tone stepped through the whole circuit
+     - -9.16
+     - -8.48
+     - -8.48
      - dBm
      - extracted core
    * - input 1 dB compression
      - lowest in band
-     - -15.78
-     - -14.38
-     - -12.16
+     - -9.94
+     - -9.40
+     - -9.40
      - dBm
      - model
    * - gain of a tone after a supply ramp
      - 2.14 GHz, 1 us ramp
-     - 15.53
-     - 15.85
-     - 16.29
+     - 12.96
+     - 13.57
+     - 13.73
      - dB
      - extracted core
    * - supply current
      - PD low
-     - 11.5
-     - 15.1
-     - 20.3
+     - 12.9
+     - 17.0
+     - 22.7
      - mA
      - extracted core
    * - supply power
      - PD low, tt only
      -
-     - 27.10
+     - 30.53
      -
      - mW
      - extracted core
    * - core drain current
      - PD low, I(Ld)
-     - 4.99
-     - 7.34
-     - 10.47
+     - 4.92
+     - 7.24
+     - 10.33
      - mA
      - extracted core
    * - output stage current
      - after a power-down and wake-up
-     - 5.63
-     - 6.97
-     - 9.69
+     - 7.34
+     - 8.86
+     - 11.25
      - mA
      - extracted core
    * - sinker current
      - PD low, I(Ls) - I(Ld)
-     - 143
-     - 212
-     - 320
+     - 213
+     - 315
+     - 469
      - uA
      - extracted core
    * - source-drain voltage of Mp
      - PD low, from node voltages
-     - 0.354
-     - 0.378
-     - 0.409
+     - 0.334
+     - 0.353
+     - 0.379
      - V
      - extracted core
    * - source-drain voltage of Mpc
      - PD low, from node voltages
-     - 0.537
-     - 0.582
-     - 0.629
+     - 0.565
+     - 0.606
+     - 0.648
      - V
      - extracted core
    * - supply current, powered down
      - PD high, mean of the last 1 us
-     - 0.057
-     - 0.082
-     - 0.894
+     - 0.054
+     - 0.079
+     - 0.890
      - uA
      - extracted core
    * - wake-up time
      - PD falling to the core current within 1%
-     - 0.367
-     - 0.519
-     - 0.775
+     - 0.349
+     - 0.464
+     - 0.635
      - us
      - extracted core
    * - sinker wake-up time
      - PD falling to the sinker current within 1%
-     - 0.511
-     - 0.697
-     - 0.936
+     - 0.512
+     - 0.638
+     - 0.785
      - us
      - extracted core
    * - reference current after a supply ramp
@@ -275,16 +290,16 @@ model fitted at that corner.
      - schematic (lna_bias)
    * - Rollett K
      - lowest from 0.1 to 10 GHz
-     - 59.6
-     - 77.1
-     - 94.5
+     - 114
+     - 131
+     - 147
      -
      - extracted core
    * - abs(Delta)
      - highest from 0.1 to 10 GHz
-     - 0.960
-     - 0.967
-     - 0.973
+     - 0.955
+     - 0.962
+     - 0.968
      -
      - extracted core
 
@@ -296,10 +311,14 @@ Plots
 .. image:: nf.png
 .. image:: iip3.png
 .. image:: p1db.png
+.. image:: compression.png
 
 The model's IIP3 and input compression point across the band come from the
-model fitted at each corner, and the transistor IIP3 at 2.14 GHz lies within
-0.32 dB of the model's at every corner.
+model fitted at each corner. At 2.14 GHz the transistor IIP3 lies within
+0.29 dB of the model's and the transistors' P1dB within 0.14 dB of the
+model's at every corner. The compression plot gives the transistors' gain at
+2.14 GHz against input level, from the tone stepped through the whole circuit
+in the model bench.
 
 Sinker
 ------
@@ -307,9 +326,10 @@ Sinker
 The sinker's effect is the IIP3 with its bias on, less the IIP3 with its bias
 tied off, from the transistor two-tone 5 MHz either side of 2.14 GHz in the
 model bench (extracted core). Each intercept comes from the pair of levels
--30 and -25 dBm a tone, or from a pair lower down where the IM3 slope leaves
-3 +/- 0.3 (at D at tt, -35 and -30 dBm); every record's numerical floor sits
-at least 20 dB under its IM3. The currents come from the power bench.
+-30 and -25 dBm a tone, where the IM3 slope held 3 +/- 0.3 at every corner,
+and every record's numerical floor sits at least 20 dB under its IM3. The
+output stage alone is the stage bench's figure, referred to RFIN by the gain
+from RFIN to D. The currents come from the power bench.
 
 .. list-table::
    :header-rows: 1
@@ -321,85 +341,91 @@ at least 20 dB under its IM3. The currents come from the power bench.
      - IIP3 at RFOUT, on
      - at RFOUT, off
      - gain at RFOUT
+     - output stage alone
      - sinker current
      - core current
    * - tt
-     - +9.21 dBm
-     - +3.51 dBm
-     - 5.70 dB
-     - +3.91 dBm
-     - +1.36 dBm
-     - 2.55 dB
-     - 212 uA
-     - 7.34 mA
+     - +9.08 dBm
+     - +3.46 dBm
+     - 5.62 dB
+     - +5.87 dBm
+     - +2.32 dBm
+     - 3.55 dB
+     - +9.00 dBm
+     - 315 uA
+     - 7.24 mA
    * - ss_cold
-     - +6.40
-     - +1.49
-     - 4.91
-     - +3.43
-     - +0.15
-     - 3.28
-     - 143
-     - 4.99
+     - +6.35
+     - +1.47
+     - 4.88
+     - +4.92
+     - +0.78
+     - 4.14
+     - +9.59
+     - 213
+     - 4.92
    * - ss_hot
-     - +5.47
-     - +3.17
-     - 2.30
-     - +1.81
-     - +0.52
-     - 1.29
-     - 203
-     - 6.98
+     - +5.89
+     - +3.23
+     - 2.66
+     - +3.66
+     - +1.78
+     - 1.88
+     - +7.67
+     - 303
+     - 6.89
    * - ff_hot
-     - +8.35
-     - +5.23
-     - 3.12
-     - +3.07
-     - +1.94
-     - 1.14
-     - 320
-     - 10.47
+     - +7.88
+     - +5.27
+     - 2.61
+     - +4.74
+     - +3.31
+     - 1.42
+     - +7.62
+     - 469
+     - 10.33
    * - ff_cold
-     - +4.58
-     - +2.53
-     - 2.05
-     - +2.74
-     - +0.98
-     - 1.76
-     - 218
-     - 7.11
+     - +4.40
+     - +2.49
+     - 1.91
+     - +3.41
+     - +1.63
+     - 1.78
+     - +9.18
+     - 321
+     - 7.01
 
-The cascode lifts the sinker's gain at D to 2.0 to 5.7 dB over the corners,
-against 1.3 to 3.0 dB for the sinker without a cascode in the CI run of
-revision 2ab9e8a, and at RFOUT to 1.1 to 3.3 dB (0.35 to 2.0 dB then). The
-project's own rows on the IIP3 at D (+11 dBm at tt, +8 dBm at every corner)
-and on the sinker's gain at D (6 dB at tt, 3 dB at every corner) are missed
-after three recorded designs of the sinker's bias, at tt and most at ff_cold
-and ss_hot; they stay listed in signoff/pending. At ff_cold the sinker's IM3
-at D lies 40 degrees from anti-phase with M1's, which no current mends, and at
-ss_hot it reaches only half of M1's, where about 1.9 times ff_cold's current
-would be needed (design failures, "Sinker phase over the corners", with the
-phase split at 1.9, 2.14 and 2.4 GHz). At RFOUT the output
-stage limits the gain, because its own IM3 adds to the core's nearly in
-phase; the sinker's gain at RFOUT of 2 dB at every corner stays a stretch row.
+The output stage's own intercept is 1.6 dB or more over the core's at D at
+ss_cold, ss_hot and ff_cold, and its gate divider lifted the sinker's gain at
+RFOUT at tt from 2.55 to 3.55 dB against the stage of revision 2c51d0a (CI
+run of revision 1f82c32). The project's own rows on the IIP3 at D (+11 dBm at
+tt, +8 dBm at every corner) and on the sinker's gain at D (6 dB at tt, 3 dB
+at every corner) are missed after four recorded attempts, the last a drawn
+capacitance on PX (design failures, "Sinker phase over the corners" and
+"Designed capacitance on PX"); they stay listed in signoff/pending. ff_cold
+lacks the lag that Cpx gives and ss_hot the current, and one capacitance and
+one bias serve both only in part. At RFOUT the IIP3 misses +6 dBm at tt by
+0.13 dB and the sinker's gain misses 2 dB at ff_hot, ff_cold and ss_hot,
+because the core's IM3 and the stage's add nearly in phase, so the gain at
+RFOUT stays under the gain at D (design failures, "Rows at RFOUT").
 
-Mp keeps 0.354 to 0.409 V and Mpc 0.537 to 0.629 V across it over the
-corners, from node voltages outside the devices; the bias device keeps 0.350
-to 0.358 V, and its cascode 0.17 V at ff_hot, the least, to 0.58 V at
+Mp keeps 0.334 to 0.379 V and Mpc 0.565 to 0.648 V across it over the
+corners, from node voltages outside the devices; the bias device keeps 0.332
+to 0.338 V, and its cascode 0.23 V at ff_hot, the least, to 0.62 V at
 ss_cold.
 
 Power-down and wake-up
 ----------------------
 
 With PD high the reference, the mirrors and the output stage's bias are
-switched off and the supply carries leakage only (0.082 uA at tt,
+switched off and the supply carries leakage only (0.079 uA at tt,
 0.89 uA at most, at ff_hot). When PD falls, the start-up circuit kicks the
 reference and the core's drain current settles within 1% of its final value
-in 0.519 us at tt and 0.775 us at most, at ss_cold. The sinker's current,
-read as I(Ls) - I(Ld), settles within 1% in 0.697 us at tt and 0.936 us at
+in 0.464 us at tt and 0.635 us at most, at ss_cold. The sinker's current,
+read as I(Ls) - I(Ld), settles within 1% in 0.638 us at tt and 0.785 us at
 most, at ss_cold, because its gate, pushed above VDD by G's rise through Cc,
 returns through Rb. The output stage returns to its current too (at least
-5.6 mA after a power-down and wake-up).
+7.3 mA after a power-down and wake-up).
 
 .. image:: wake.png
 
@@ -423,34 +449,34 @@ Twenty mismatch samples with fixed seeds at tt give:
      - sigma
      - source
    * - gain S21, lowest in band
-     - 15.05 dB
-     - 15.32 dB
-     - 15.65 dB
-     - 0.14 dB
+     - 12.65 dB
+     - 13.08 dB
+     - 13.37 dB
+     - 0.16 dB
      - extracted core
    * - supply power
-     - 25.84 mW
-     - 27.20 mW
-     - 28.62 mW
-     - 0.76 mW
+     - 29.01 mW
+     - 30.58 mW
+     - 32.36 mW
+     - 0.95 mW
      - extracted core
    * - core drain current
-     - 6.74 mA
-     - 7.43 mA
-     - 8.29 mA
-     - 0.38 mA
+     - 6.63 mA
+     - 7.16 mA
+     - 7.49 mA
+     - 0.26 mA
      - extracted core
    * - sinker current
-     - 187 uA
-     - 212 uA
-     - 234 uA
-     - 11.5 uA
+     - 290 uA
+     - 313 uA
+     - 333 uA
+     - 12.3 uA
      - extracted core
    * - IIP3 at RFOUT, 2.14 GHz
-     - +3.34 dBm
-     - +3.91 dBm
-     - +4.41 dBm
-     - 0.31 dB
+     - +4.89 dBm
+     - +5.75 dBm
+     - +6.22 dBm
+     - 0.39 dB
      - extracted core
 
 Every sample holds S21 of at least 10 dB, supply power of at most 34 mW and
@@ -460,13 +486,13 @@ Stability
 ---------
 
 Rollett K and \|Delta\| from 0.1 to 10 GHz on the extracted core, with 50 ohm
-ports and the 150 fF load on RFOUT: K is at least 59.6 and \|Delta\| at most
-0.973 over the five corners, so the amplifier is unconditionally stable.
+ports and the 150 fF load on RFOUT: K is at least 114 and \|Delta\| at most
+0.968 over the five corners, so the amplifier is unconditionally stable.
 
 Layout
 ------
 
-lna_core covers 11308 um2 and its wiring adds 1131 fF (signoff/lna_core.toml).
+lna_core covers 11308 um2 and its wiring adds 1142 fF (signoff/lna_core.toml).
 M1 is split into two halves about its replica with dummies. Mp, its cascode
 Mpc and the bias device Md share one diffusion as a second common centroid,
 each pair of Mpc fingers between the two drains of an Mp unit, and Md's
@@ -535,60 +561,74 @@ model and compares it with the transistors.
      - IIP3 at 2.14 GHz
      - transistors at 2.14 GHz
      - difference
+     - P1dB at 2.14 GHz
+     - transistors' P1dB
      - P1dB in band, lowest
      - S11, gain and NF differences
      - wake-up, model
    * - tt
-     - +3.08 dBm
-     - +3.84 dBm
-     - +3.91 dBm
-     - 0.07 dB
-     - -14.4 dBm
-     - 0.05, 0.89, 0.05 dB
-     - 0.519 us
+     - +4.88 dBm
+     - +5.58 dBm
+     - +5.87 dBm
+     - 0.29 dB
+     - -8.59 dBm
+     - -8.48 dBm
+     - -9.4 dBm
+     - 0.03, 0.87, 0.05 dB
+     - 0.464 us
    * - ss_cold
-     - +2.48
-     - +3.24
-     - +3.43
-     - 0.18
-     - -15.7
-     - 0.07, 1.00, 0.04
-     - 0.775
+     - +3.94
+     - +4.68
+     - +4.92
+     - 0.24
+     - -8.87
+     - -8.73
+     - -9.6
+     - 0.06, 0.97, 0.04
+     - 0.635
    * - ss_hot
-     - +0.86
-     - +1.62
-     - +1.81
-     - 0.19
-     - -15.8
-     - 0.09, 1.03, 0.05
-     - 0.631
+     - +2.77
+     - +3.52
+     - +3.66
+     - 0.14
+     - -8.93
+     - -8.79
+     - -9.6
+     - 0.08, 0.99, 0.05
+     - 0.573
    * - ff_hot
-     - +2.07
-     - +2.76
-     - +3.07
-     - 0.32
-     - -12.2
-     - 0.02, 0.78, 0.05
-     - 0.367
+     - +3.91
+     - +4.54
+     - +4.73
+     - 0.20
+     - -8.80
+     - -8.67
+     - -9.5
+     - 0.03, 0.80, 0.05
+     - 0.349
    * - ff_cold
-     - +1.80
-     - +2.47
-     - +2.74
-     - 0.27
-     - -14.8
-     - 0.12, 0.80, 0.04
-     - 0.425
+     - +2.72
+     - +3.31
+     - +3.41
+     - 0.10
+     - -9.28
+     - -9.16
+     - -9.9
+     - 0.12, 0.81, 0.04
+     - 0.372
 
 The differences are the largest in band between model and transistors, in dB
 of S11, gain to RFOUT and noise figure. The model's wake-up time equals the
 transistors' by construction. The model's IIP3 is lowest at 1.9 GHz at every
-corner and is 0.07 to 0.32 dB under the transistors' at 2.14 GHz.
+corner and is 0.10 to 0.29 dB under the transistors' at 2.14 GHz. Its P1dB
+at 2.14 GHz lies 0.11 to 0.14 dB under the transistors', to which its clip
+is fitted.
 
 Limits of the model:
 
 - The cubics are fitted at 2.14 GHz. Across the band their phases follow the
   all-pass and the tank, not the transistors, and the model's gain differs
-  from the transistors' by up to 1.03 dB at the band edges.
+  from the transistors' by up to 0.99 dB at the band edges.
 - The compression is fitted at 2.14 GHz only; elsewhere in the band the
   model's P1dB follows its own gain. Far above P1dB only the output clip
   bounds RFOUT, and the model's drain voltage has no bound.

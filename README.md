@@ -62,87 +62,97 @@ cost in noise.
 
 ## Results
 
-Every figure below comes from one whole sign-off run,
-`signoff run signoff/meisink.toml` in the `make check` of CI on a clean clone
-of revision 1f82c32, whose table is left in build/signoff/meisink/spec/table.md.
-Later revisions change documents only. lna_core is simulated from its
-extraction (Magic, capacitance only) with the gate resistance of M1 and Mp
-carried outside it as named estimates. lna_bias and lna_buffer are simulated
-from their schematics with junction areas and estimated wire loads. Model
-figures come from the Verilog-A model fitted at that corner in the same run.
-Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.7 V, res and MIM high),
-ff_hot and ff_cold (1.9 V, res and MIM low), at -40 and 85 C.
-doc/datasheet.rst gives every figure over the corners, with plots.
+Every figure below comes from one whole sign-off run, `make check` in the
+working tree at revision 07604a9 (`signoff run` on signoff/lna_core.toml and
+signoff/meisink.toml), whose table is left in
+build/signoff/meisink/spec/table.md. The next revision put the rows that
+missed on signoff/pending and started the stage bench's ladder at -30/-35 dBm,
+where every corner had settled (the same +9.00 dBm at tt in a run of its own).
+lna_core is simulated from its extraction (Magic, capacitance only) with the
+gate resistance of M1 and Mp carried outside it as named estimates. lna_bias
+and lna_buffer are simulated from their schematics with junction areas and
+estimated wire loads. Model figures come from the Verilog-A model fitted at
+that corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.7 V, res and MIM high), ff_hot and ff_cold (1.9 V, res and MIM low), at -40
+and 85 C. doc/datasheet.rst gives every figure over the corners, with plots.
 
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| S21 lowest in band | at least 10 dB | 15.29 dB | 14.96 dB | ss_hot | extracted core |
-| S21 window in band | at most 2 dB | 0.70 dB | 0.74 dB | ss_cold | extracted core |
-| S11 highest in band | at most -6 dB | -8.27 dB | -7.20 dB | ff_hot | extracted core |
-| noise figure highest in band | at most 5.0 dB | 3.38 dB | 4.43 dB | ss_hot | extracted core |
-| noise figure, stretch | at most 3.5 dB at tt | 3.38 dB | | | extracted core |
-| IIP3 lowest in band | at least -8 dBm | +3.08 dBm | +0.86 dBm | ss_hot | model |
-| IIP3 lowest in band, stretch | at least -5 dBm at tt | +3.08 dBm | | | model |
-| model against transistors, IIP3 at 2.14 GHz | within 1.5 dB | 0.07 dB | 0.32 dB | ff_hot | model and extracted core |
-| supply power | at most 34 mW at tt | 27.10 mW | | | extracted core |
-| supply current with PD high | at most 10 uA | 0.082 uA | 0.894 uA | ff_hot | extracted core |
-| wake-up to 1% of the core current | at most 1 us | 0.519 us | 0.775 us | ss_cold | extracted core |
-| gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 15.85 dB | 15.53 dB | ss_hot | extracted core |
-| Rollett K, 0.1 to 10 GHz | above 1 | 77.1 | 59.6 | ff_cold | extracted core |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.967 | 0.973 | ff_cold | extracted core |
+| S21 lowest in band | at least 10 dB | 13.06 dB | 12.46 dB | ff_hot | extracted core |
+| S21 window in band | at most 2 dB | 0.64 dB | 0.66 dB | ss_cold | extracted core |
+| S11 highest in band | at most -6 dB | -8.27 dB | -7.21 dB | ff_hot | extracted core |
+| noise figure highest in band | at most 5.0 dB | 3.39 dB | 4.43 dB | ss_hot | extracted core |
+| noise figure, stretch | at most 3.5 dB at tt | 3.39 dB | | | extracted core |
+| IIP3 lowest in band | at least -8 dBm | +4.88 dBm | +2.72 dBm | ff_cold | model |
+| IIP3 lowest in band, stretch | at least -5 dBm at tt | +4.88 dBm | | | model |
+| model against transistors, IIP3 at 2.14 GHz | within 1.5 dB | 0.29 dB | 0.29 dB | tt | model and extracted core |
+| supply power | at most 34 mW at tt | 30.53 mW | | | extracted core |
+| supply current with PD high | at most 10 uA | 0.079 uA | 0.890 uA | ff_hot | extracted core |
+| wake-up to 1% of the core current | at most 1 us | 0.464 us | 0.635 us | ss_cold | extracted core |
+| gain of a 2.14 GHz tone after a supply ramp | at least 10 dB | 13.57 dB | 12.96 dB | ff_hot | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 131 | 114 | ff_hot | extracted core |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.962 | 0.968 | ff_cold | extracted core |
 | reference current after supply ramps | at least 5 uA | 23.9 uA | 17.3 uA | ss_cold | schematic (lna_bias) |
-| S21 lowest, 20 mismatch samples | at least 10 dB | | 15.05 dB | tt | extracted core |
-| supply power, 20 mismatch samples | at most 34 mW | | 28.62 mW | tt | extracted core |
+| S21 lowest, 20 mismatch samples | at least 10 dB | | 12.65 dB | tt | extracted core |
+| supply power, 20 mismatch samples | at most 34 mW | | 32.36 mW | tt | extracted core |
 
 The project adds rows of its own, each judged on the extracted core:
 
 | row | limit | tt | worst | at | status |
 |---|---|---|---|---|---|
-| IIP3 at RFOUT, transistor two-tone at 2.14 GHz | +2 dBm at tt, 0 dBm every corner | +3.91 dBm | +1.81 dBm | ss_hot | met |
-| IIP3 at RFOUT, 20 mismatch samples at tt | 0 dBm | | +3.34 dBm | tt | met |
-| model IIP3 in band at tt | +1.5 dBm | +3.08 dBm | | | met |
-| IIP3 at D, sinker on | +11 dBm at tt, +8 dBm every corner | +9.21 dBm | +4.58 dBm | ff_cold | unmet, pending |
-| sinker's IIP3 gain at D | 6 dB at tt, 3 dB every corner | 5.70 dB | 2.05 dB | ff_cold | unmet, pending |
-| sinker's IIP3 gain at RFOUT (stretch) | 2 dB | 2.55 dB | 1.14 dB | ff_hot | unmet stretch, pending |
-| sinker current within 1% after PD falls | at most 1.0 us | 0.697 us | 0.936 us | ss_cold | met |
-| source-drain voltage of Mp | at least 0.3 V | 0.378 V | 0.354 V | ss_cold | met |
-| source-drain voltage of Mpc | at least 0.3 V | 0.582 V | 0.537 V | ff_hot | met |
-| buffer current after a power-down and wake-up | at least 5 mA | 6.97 mA | 5.63 mA | ss_hot | met |
+| output stage alone, IIP3 referred to RFIN | +6 dBm every corner | +9.00 dBm | +7.62 dBm | ff_hot | met |
+| IIP3 at RFOUT, transistor two-tone at 2.14 GHz | +6 dBm at tt, +3 dBm every corner | +5.87 dBm | +3.41 dBm | ff_cold | tt unmet, pending; every corner met |
+| sinker's IIP3 gain at RFOUT | 3 dB at tt, 2 dB every corner | 3.55 dB | 1.42 dB | ff_hot | tt met; every corner unmet, pending |
+| IIP3 at RFOUT, 20 mismatch samples at tt | 0 dBm | | +4.89 dBm | tt | met |
+| model IIP3 in band at tt | +1.5 dBm | +4.88 dBm | | | met |
+| model P1dB against the transistors' at 2.14 GHz | within 1 dB | 0.11 dB | 0.14 dB | ss_cold | met |
+| IIP3 at D, sinker on | +11 dBm at tt, +8 dBm every corner | +9.08 dBm | +4.40 dBm | ff_cold | unmet, pending |
+| sinker's IIP3 gain at D | 6 dB at tt, 3 dB every corner | 5.62 dB | 1.91 dB | ff_cold | unmet, pending |
+| sinker current within 1% after PD falls | at most 1.0 us | 0.638 us | 0.785 us | ss_cold | met |
+| source-drain voltage of Mp | at least 0.3 V | 0.353 V | 0.334 V | ss_cold | met |
+| source-drain voltage of Mpc | at least 0.3 V | 0.606 V | 0.565 V | ff_hot | met |
+| buffer current after a power-down and wake-up | at least 5 mA | 8.86 mA | 7.34 mA | ss_cold | met |
 
 The sinker's effect is the IIP3 with its bias on, less with it off, from the
 transistor two-tone 5 MHz either side of 2.14 GHz in the model bench, at
--30 dBm a tone or, where the IM3 slope leaves 3 +/- 0.3, at the pair below
-(-35 dBm at D at tt). The power bench gives the currents and the source-drain
+-30 dBm a tone (the IM3 slope held 3 +/- 0.3 at every corner from -30 to
+-25 dBm). The stage bench drives the output stage alone from D's impedance at
+D's DC level and level and refers its intercept to RFIN by the gain from RFIN
+to D. The compression points come from a 2.14 GHz tone stepped through the
+whole circuit. The power bench gives the currents and the source-drain
 voltages from node voltages outside the devices:
 
-| corner | IIP3 at D, on | at D, off | gain at D | IIP3 at RFOUT, on | at RFOUT, off | gain at RFOUT | sinker current | core current | Vsd of Mp | Vsd of Mpc | supply power |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | +9.21 dBm | +3.51 dBm | 5.70 dB | +3.91 dBm | +1.36 dBm | 2.55 dB | 212 uA | 7.34 mA | 0.378 V | 0.582 V | 27.10 mW |
-| ss_cold | +6.40 | +1.49 | 4.91 | +3.43 | +0.15 | 3.28 | 143 | 4.99 | 0.354 | 0.629 | 19.60 |
-| ss_hot | +5.47 | +3.17 | 2.30 | +1.81 | +0.52 | 1.29 | 203 | 6.98 | 0.381 | 0.595 | 22.62 |
-| ff_hot | +8.35 | +5.23 | 3.12 | +3.07 | +1.94 | 1.14 | 320 | 10.47 | 0.409 | 0.537 | 38.58 |
-| ff_cold | +4.58 | +2.53 | 2.05 | +2.74 | +0.98 | 1.76 | 218 | 7.11 | 0.366 | 0.565 | 33.47 |
+| corner | IIP3 at D, on | at D, off | gain at D | IIP3 at RFOUT, on | at RFOUT, off | gain at RFOUT | output stage alone | P1dB, transistors | sinker current | core current | Vsd of Mp | Vsd of Mpc | supply power |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | +9.08 dBm | +3.46 dBm | 5.62 dB | +5.87 dBm | +2.32 dBm | 3.55 dB | +9.00 dBm | -8.48 dBm | 315 uA | 7.24 mA | 0.353 V | 0.606 V | 30.53 mW |
+| ss_cold | +6.35 | +1.47 | 4.88 | +4.92 | +0.78 | 4.14 | +9.59 | -8.73 | 213 | 4.92 | 0.334 | 0.648 | 21.94 |
+| ss_hot | +5.89 | +3.23 | 2.66 | +3.66 | +1.78 | 1.88 | +7.67 | -8.79 | 303 | 6.89 | 0.353 | 0.622 | 25.78 |
+| ff_hot | +7.88 | +5.27 | 2.61 | +4.74 | +3.31 | 1.42 | +7.62 | -8.67 | 469 | 10.33 | 0.379 | 0.565 | 43.22 |
+| ff_cold | +4.40 | +2.49 | 1.91 | +3.41 | +1.63 | 1.78 | +9.18 | -9.16 | 321 | 7.01 | 0.346 | 0.584 | 35.74 |
 
-Over the 20 mismatch samples at tt the sinker's current spreads from 187 to
-234 uA (sigma 11.5 uA) and the core's from 6.74 to 8.29 mA (sigma 0.38 mA),
-and the IIP3 at RFOUT from +3.34 to +4.41 dBm. The core wakes to 1% of its
-current in 0.37 to 0.78 us and the sinker in 0.51 to 0.94 us, both slowest at
+Over the 20 mismatch samples at tt the sinker's current spreads from 290 to
+333 uA (sigma 12.3 uA) and the core's from 6.63 to 7.49 mA (sigma 0.26 mA),
+and the IIP3 at RFOUT from +4.89 to +6.22 dBm. The core wakes to 1% of its
+current in 0.35 to 0.64 us and the sinker in 0.51 to 0.79 us, both slowest at
 ss_cold. lna_core alone, fed an ideal IBN of 210 uA, draws 6.50 to 7.81 mA
 (signoff/lna_core.toml, at least 6 and at most 8 mA).
 
-The cascode lifts the sinker's gain at D at every corner, but four rows stay
-short after three recorded designs of the sinker's bias (doc/failures.rst,
-"Sinker phase over the corners") and are listed in signoff/pending with their
-best figures: the IIP3 at D and the sinker's gain at D, at tt and at every
-corner. The sinker is the part that limits at D: at ff_cold its IM3 at D
-lies 40 degrees from anti-phase with M1's, which no current mends, and at
-ss_hot it reaches only half of M1's, where about 1.9 times ff_cold's current
-would be needed, which none of the bias sources tried gives (units of the
-reference at any length, of the VGS/R leg, lvt and hvt devices; a current
-proportional to absolute temperature and a trimmed current were not tried). At RFOUT the output stage limits what the sinker wins: its own IM3
-adds to the core's nearly in phase, so the IIP3 at RFOUT gains at most about
-half of the gain at D. The sinker's gain at RFOUT stays a stretch row of the
-project's own, printed at every corner.
+The output stage's own IIP3, referred to RFIN, is now 1.6 dB or more over its
++6 dBm row at every corner, and the sinker's gain at RFOUT at tt (3.55 dB)
+is 0.6 of its gain at D, against 0.45 before. The rows at D stay short after
+four recorded attempts (doc/failures.rst, "Sinker phase over the corners" and
+"Designed capacitance on PX") and stand on signoff/pending with their best
+figures. The sinker is the part that limits there: ff_cold lacks the lag that
+Cpx gives and ss_hot the current, and one capacitance and one bias cannot
+serve both. None of the bias sources tried (units of the reference at any
+length, of the VGS/R leg, lvt and hvt devices) rises 1.9 times from ff_cold
+to ss_hot; a current proportional to absolute temperature and a trimmed
+current were not tried. Two rows at RFOUT follow from it and also stand on
+signoff/pending after three recorded attempts (doc/failures.rst, "Rows at
+RFOUT"): at ff_cold the sinker's gain at D (1.91 dB) is under the 2 dB asked
+at RFOUT, and the +6 dBm at tt would need more gain given up ahead of the
+output stage, which costs noise figure that tt no longer has (3.387 against
+3.40 dB).
 
 ## Model
 
@@ -170,7 +180,7 @@ the two drains of an Mp unit, and Md's cascode Mdc beside it; Cpx above the
 sinker's ring, reached from the PX stripes on metal 4; M2, the switches, the
 resistors and the other MIM capacitors, with ports labelled on metal.
 The run is DRC clean in KLayout and Magic and matches its schematic in
-netgen. It covers 11308 um2 and its wiring adds 1131 fF
+netgen. It covers 11308 um2 and its wiring adds 1142 fF
 (signoff/lna_core.toml). doc/lna_core_layout.png is drawn from the GDS by
 layout/plot_core.py (`make plots`). The GDS is built into build/ and never
 committed.
