@@ -669,6 +669,11 @@ short, on signoff/pending: the same capacitance and current cannot give
 ss_hot its current and ff_cold its lag. On the schematic of lna_core at tt the
 sinker's gain at D is 5.23 dB against 5.97 dB extracted (130 fF size, model
 bench), 0.74 dB apart where the wiring alone had put them 1.57 dB apart.
+These runs used the output stage of revision 2c51d0a. With the final output
+stage, whose divider loads D differently, the whole run of revision 07604a9
+gives 5.62, 4.88, 2.66, 2.61 and 1.91 dB at tt, ss_cold, ss_hot, ff_hot and
+ff_cold: ff_cold, at 1.91 dB, is now the worst corner, under the 2.05 dB of
+revision 1f82c32. The schematic run was not repeated with the final stage.
 
 Model compression from the sink current
 ---------------------------------------
