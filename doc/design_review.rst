@@ -330,8 +330,9 @@ the drawn core, are answered here.
      - Cpx, about 140 fF from PX to VDD, is a MIM of lna_sinker, drawn above
        the sinker's ring, with six IBP units. It was sized for the best worst
        corner at D and recorded as the fourth attempt on the rows at D.
-     - model bench, every corner on the extracted core, and once at tt on the
-       schematic (design failures, "Designed capacitance on PX")
+     - model bench, every corner on the extracted core (5.62 dB at D at tt),
+       and once at tt on the schematic (4.66 dB), design failures, "Designed
+       capacitance on PX"
    * - J2
      - ``make typical`` in a clean clone exits 2 because two rows at tt that
        stand on signoff/pending miss.

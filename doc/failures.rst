@@ -673,7 +673,11 @@ These runs used the output stage of revision 2c51d0a. With the final output
 stage, whose divider loads D differently, the whole run of revision 07604a9
 gives 5.62, 4.88, 2.66, 2.61 and 1.91 dB at tt, ss_cold, ss_hot, ff_hot and
 ff_cold: ff_cold, at 1.91 dB, is now the worst corner, under the 2.05 dB of
-revision 1f82c32. The schematic run was not repeated with the final stage.
+revision 1f82c32. The model bench at tt on the schematic of lna_core of
+revision 7a587d0 (the same circuit) gives 4.66 dB (+8.03 dBm on, +3.36 dBm
+off), 0.96 dB under the extraction's 5.62 dB (+9.08 and +3.46 dBm): the
+drawing's wiring on PX and X still adds lag that the schematic does not hold,
+and the two agree within 1 dB only narrowly.
 
 Model compression from the sink current
 ---------------------------------------
