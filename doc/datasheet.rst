@@ -74,7 +74,8 @@ Pins
      - AC-coupled through 10 pF, for 50 ohm in parallel with 150 fF
    * - PD
      - digital input
-     - power-down, active high, 1.8 V CMOS
+     - power-down, active high, driven from VSS to VDD; not yet a 1.8 V CMOS
+       logic input (signoff/pending, lna_input)
    * - VDD
      - supply
      - 1.7 to 1.9 V
@@ -261,7 +262,7 @@ model fitted at that corner.
      - V
      - extracted core
    * - supply current, powered down
-     - PD high, mean of the last 1 us
+     - PD at VDD, mean of the last 1 us
      - 0.054
      - 0.079
      - 0.890
@@ -417,9 +418,10 @@ ss_cold.
 Power-down and wake-up
 ----------------------
 
-With PD high the reference, the mirrors and the output stage's bias are
+With PD at VDD the reference, the mirrors and the output stage's bias are
 switched off and the supply carries leakage only (0.079 uA at tt,
-0.89 uA at most, at ff_hot). When PD falls, the start-up circuit kicks the
+0.89 uA at most, at ff_hot). A high level below VDD raises this current, past
+the 10 uA row at ff_hot. When PD falls, the start-up circuit kicks the
 reference and the core's drain current settles within 1% of its final value
 in 0.464 us at tt and 0.635 us at most, at ss_cold. The sinker's current,
 read as I(Ls) - I(Ld), settles within 1% in 0.638 us at tt and 0.785 us at

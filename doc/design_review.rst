@@ -348,3 +348,9 @@ the drawn core, are answered here.
      - The README, the design failures and signoff/pending list what was
        tried and what was not.
      - reading
+   * - P1
+     - PD, called 1.8 V CMOS, leaves PMOS switches partly on when held high
+       below VDD: past the 10 uA row at ff_hot.
+     - misses a row
+     - Pin tables: PD driven from VSS to VDD until lna_input is built.
+     - signoff/pending, lna_input

@@ -56,7 +56,7 @@ cost in noise.
 |---|---|---|
 | RFIN | input | 50 ohm RF input, AC-coupled inside |
 | RFOUT | output | AC-coupled output into 50 ohm and 150 fF |
-| PD | input | power-down, 1.8 V CMOS, active high |
+| PD | input | power-down, active high, driven from VSS to VDD; not yet a 1.8 V CMOS logic input (signoff/pending, lna_input) |
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | |
 
